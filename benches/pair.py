@@ -1,0 +1,178 @@
+# ============================================================================
+# pair.py -- pair capacitance balance and Vbe offset
+# ============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+SIGNALS = ("C", "B", "E")
+HALVES  = ("A", "B")
+BIAS_A  = 100e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist capacitance
+# ----------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Each subcircuit's ports and body lines, with continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    found, current = {}, None
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current or len(words) < 2:
+                raise BenchError(f"line {number}: unexpected .subckt")
+            current = words[1].lower()
+            found[current] = (words[2:], [])
+        elif keyword == ".ends":
+            if not current:
+                raise BenchError(f"line {number}: .ends without .subckt")
+            current = None
+        elif current:
+            found[current][1].append((number, words))
+    if current:
+        raise BenchError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def value(word):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)[fF]?", word)
+    if not match:
+        raise BenchError(f"capacitance {word!r} is not a number")
+    return float(match[1]) * scales.get(match[2].lower(), 1.0)
+
+
+def net_capacitance(body):
+    """Total capacitance from each net to every other net, in farads."""
+    total = defaultdict(float)
+    for number, words in body:
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise BenchError(f"line {number}: capacitor {words[0]} has no value")
+        farads = value(words[3])
+        if farads < 0:
+            raise BenchError(f"line {number}: capacitor {words[0]} is negative")
+        total[words[1]] += farads
+        total[words[2]] += farads
+    return total
+
+
+def imbalance(total):
+    """Greatest relative difference between matched nets, in percent of their mean, with its signal."""
+    worst = (-1.0, None)
+    for signal in SIGNALS:
+        a, b = total.get(f"{signal}_A", 0.0), total.get(f"{signal}_B", 0.0)
+        if a <= 0 or b <= 0:
+            raise BenchError(f"net {signal}_A or {signal}_B has no extracted capacitance")
+        percent = 200 * abs(a - b) / (a + b)
+        if percent > worst[0]:
+            worst = (percent, signal)
+    return worst
+
+
+def pair_cells(text, names):
+    cells = subcircuits(text)
+    missing = [name for name in names if name.lower() not in cells]
+    if missing:
+        raise BenchError(f"the netlist has no subcircuit {', '.join(missing)}")
+    return {name: cells[name.lower()] for name in names}
+
+
+# ----------------------------------------------------------------------------
+# Vbe offset
+# ----------------------------------------------------------------------------
+
+def offset_deck(header, netlist, cell, ports):
+    """Each half diode-connected at the same collector current; the base difference is the offset."""
+    wanted = [f"{signal}_{half}" for half in HALVES for signal in SIGNALS] + ["VSS"]
+    if sorted(ports) != sorted(wanted):
+        raise BenchError(f"{cell} has ports {' '.join(ports)}, not {' '.join(wanted)}")
+    nodes = {port: port.lower() for port in ports}
+    for half in HALVES:
+        nodes[f"B_{half}"] = nodes[f"C_{half}"] = f"d_{half.lower()}"
+        nodes[f"E_{half}"] = "0"
+    nodes["VSS"] = "0"
+    return "\n".join([
+        f"* {cell} offset",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"xdut {' '.join(nodes[port] for port in ports)} {cell}",
+        f"ia 0 d_a dc {BIAS_A}",
+        f"ib 0 d_b dc {BIAS_A}",
+        ".control",
+        "op",
+        "print (v(d_a) - v(d_b)) * 1e6",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_offset(deck, folder):
+    path = folder / "pair_offset.spice"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "pair_offset.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed on the offset deck; see {folder / 'pair_offset.log'}")
+    match = re.search(r"\(v\(d_a\)\s*-\s*v\(d_b\)\)\s*\*\s*1e6\s*=\s*(\S+)", done.stdout)
+    if not match:
+        raise BenchError("ngspice printed no offset")
+    return float(match[1])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pair")
+    parser.add_argument("cells", nargs="+", help="pair cells whose matched nets are compared")
+    parser.add_argument("--offset", required=True, help="pair cell whose Vbe offset is simulated")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.netlist or not arguments.netlist.is_file():
+            raise BenchError(f"no netlist at {arguments.netlist}")
+        cells = pair_cells(arguments.netlist.read_text(), [*arguments.cells, arguments.offset])
+
+        # Capacitance balance
+        worst = (-1.0, None, None)
+        for name in arguments.cells:
+            percent, signal = imbalance(net_capacitance(cells[name][1]))
+            print(f"* {name} {signal}_A/{signal}_B {percent:.4f} %")
+            if percent > worst[0]:
+                worst = (percent, name, signal)
+        print(f"cap_imbalance_pct = {worst[0]:.6g}")
+
+        # Vbe offset
+        if not arguments.header or not arguments.header.is_file():
+            raise BenchError(f"no model header at {arguments.header}")
+        deck = offset_deck(arguments.header.resolve(), arguments.netlist.resolve(), arguments.offset, cells[arguments.offset][0])
+        print(f"dvbe_uv = {run_offset(deck, arguments.folder):.6g}")
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"pair: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+# ============================================================================
+# kit.py -- SG13_dev PCells, layers and rules
+# ============================================================================
+
+import functools
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kit folders
+# ----------------------------------------------------------------------------
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "")
+    kit = Path(root) / "ihp-sg13g2"
+    if not root or not kit.is_dir():
+        raise KitError(f"ihp-sg13g2 not found under PDK_ROOT ({root or 'unset'})")
+    return kit
+
+
+def klayout_root():
+    return kit_root() / "libs.tech" / "klayout"
+
+
+# ----------------------------------------------------------------------------
+# PCell library
+# ----------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def library():
+    python = klayout_root() / "python"
+    for folder in (python / "pycell4klayout-api" / "source" / "python", python):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    found = db.Library.library_by_name("SG13_dev")
+    if found is None:
+        raise KitError("the SG13_dev PCell library did not register")
+    return found
+
+
+def new_layout():
+    library()
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def pcell(layout, name, **parameters):
+    library()
+    cell = layout.create_cell(name, "SG13_dev", {key: value for key, value in parameters.items()})
+    if cell is None:
+        raise KitError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def layers():
+    """Every named layer of the kit's layer properties, as name.purpose: (layer, datatype)."""
+    path = klayout_root() / "tech" / "sg13g2.lyp"
+    table = {}
+    for node in ElementTree.parse(path).getroot().iter("properties"):
+        name, source = node.findtext("name"), node.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        number, datatype = source.split("@")[0].split("/")
+        table[name.strip()] = (int(number), int(datatype))
+    if not table:
+        raise KitError(f"no layers read from {path}")
+    return table
+
+
+def layer(name):
+    try:
+        return layers()[name]
+    except KeyError:
+        raise KitError(f"the kit has no layer {name}") from None
+
+
+@functools.lru_cache(maxsize=None)
+def rules():
+    path = klayout_root() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    return json.loads(path.read_text())["techParams"]
+
+
+def rule(name):
+    """A design rule of the kit's PCell technology, in um."""
+    try:
+        return float(rules()[name])
+    except KeyError:
+        raise KitError(f"the kit has no rule {name}") from None
+
+
+def to_dbu(value_um):
+    return int(round(value_um / DBU))

@@ -1,0 +1,65 @@
+# ============================================================================
+# testcells.py -- primitive test cells for sign-off
+# ============================================================================
+
+import klayout.db as db
+
+from indgrid import draw, kit
+from indgrid.cells.guard_ring import guard_ring
+from indgrid.cells.hbt_pair import hbt_pair
+
+# ----------------------------------------------------------------------------
+# Pairs
+# ----------------------------------------------------------------------------
+
+PAIRS = {
+    "pair_n1_u2": dict(nx=1, units=2),
+    "pair_n2_u2": dict(nx=2, units=2),
+    "pair_n1_u4": dict(nx=1, units=4),
+}
+
+
+def build_pair(layout, name):
+    return hbt_pair(layout, name, **PAIRS[name])
+
+
+# ----------------------------------------------------------------------------
+# Guard rings
+# ----------------------------------------------------------------------------
+
+def build_ring(layout, name):
+    """A lone npn13G2 in a ptap ring, and for ring_ntap an ntap ring round that."""
+    top = layout.create_cell(name)
+    device = kit.pcell(layout, "npn13G2", Nx=1)
+    top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    spacing = draw.um(kit.rule("pSD_b") + kit.rule("pSD_c1"))
+    outer = guard_ring(top, device.bbox().enlarged(spacing, spacing), 0.5, "ptap", "VSS")
+    if name == "ring_ntap":
+        well = draw.um(kit.rule("NW_b1"))
+        guard_ring(top, outer.enlarged(well, well), 0.5, "ntap", "VDD")
+
+    # Device pins
+    strips = db.Region(device.begin_shapes_rec(layout.layer(*kit.layer("Metal1.pin"))))
+    collector, base = sorted(strips.each(), key=lambda polygon: -polygon.bbox().center().y)
+    emitter = db.Region(device.begin_shapes_rec(layout.layer(*kit.layer("Metal2.drawing")))).bbox()
+    draw.label(top, "Metal1", "C", collector.bbox().center())
+    draw.label(top, "Metal1", "B", base.bbox().center())
+    draw.label(top, "Metal2", "E", emitter.center())
+    return top
+
+
+RINGS = ("ring_ptap", "ring_ntap")
+
+BUILDERS = {**{name: build_pair for name in PAIRS}, **{name: build_ring for name in RINGS}}
+
+
+def build(name):
+    layout = kit.new_layout()
+    return layout, BUILDERS[name](layout, name)
+
+
+def write(name, path):
+    layout, cell = build(name)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(str(path), options)
