@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -24,18 +25,20 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def subcircuits(text):
-    """Each subcircuit's ports and body lines, with continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
+    """Each subcircuit's ports and body lines, with continuation lines joined and names in lower case."""
+    text = re.sub(r"\n[ \t]*\+", " ", text.lower())
     found, current = {}, None
     for number, line in enumerate(text.split("\n"), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        keyword = words[0].lower()
+        keyword = words[0]
         if keyword == ".subckt":
             if current or len(words) < 2:
                 raise BenchError(f"line {number}: unexpected .subckt")
-            current = words[1].lower()
+            if words[1] in found:
+                raise BenchError(f"line {number}: subcircuit {words[1]} is defined twice")
+            current = words[1]
             found[current] = (words[2:], [])
         elif keyword == ".ends":
             if not current:
@@ -49,11 +52,11 @@ def subcircuits(text):
 
 
 def value(word):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)[fF]?", word)
+    scales = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)f?", word.lower())
     if not match:
         raise BenchError(f"capacitance {word!r} is not a number")
-    return float(match[1]) * scales.get(match[2].lower(), 1.0)
+    return float(match[1]) * scales[match[2]]
 
 
 def net_capacitance(body):
@@ -67,6 +70,8 @@ def net_capacitance(body):
         farads = value(words[3])
         if farads < 0:
             raise BenchError(f"line {number}: capacitor {words[0]} is negative")
+        if words[1] == words[2]:
+            raise BenchError(f"line {number}: capacitor {words[0]} has both ends on {words[1]}")
         total[words[1]] += farads
         total[words[2]] += farads
     return total
@@ -76,7 +81,7 @@ def imbalance(total):
     """Greatest relative difference between matched nets, in percent of their mean, with its signal."""
     worst = (-1.0, None)
     for signal in SIGNALS:
-        a, b = total.get(f"{signal}_A", 0.0), total.get(f"{signal}_B", 0.0)
+        a, b = total.get(f"{signal.lower()}_a", 0.0), total.get(f"{signal.lower()}_b", 0.0)
         if a <= 0 or b <= 0:
             raise BenchError(f"net {signal}_A or {signal}_B has no extracted capacitance")
         percent = 200 * abs(a - b) / (a + b)
@@ -98,15 +103,15 @@ def pair_cells(text, names):
 # ----------------------------------------------------------------------------
 
 def offset_deck(header, netlist, cell, ports):
-    """Each half diode-connected at the same collector current; the base difference is the offset."""
-    wanted = [f"{signal}_{half}" for half in HALVES for signal in SIGNALS] + ["VSS"]
+    """Each half diode-connected and fed the same current; the base difference is the offset."""
+    wanted = [f"{signal}_{half}".lower() for half in HALVES for signal in SIGNALS] + ["vss"]
     if sorted(ports) != sorted(wanted):
         raise BenchError(f"{cell} has ports {' '.join(ports)}, not {' '.join(wanted)}")
-    nodes = {port: port.lower() for port in ports}
-    for half in HALVES:
-        nodes[f"B_{half}"] = nodes[f"C_{half}"] = f"d_{half.lower()}"
-        nodes[f"E_{half}"] = "0"
-    nodes["VSS"] = "0"
+    nodes = {}
+    for half in ("a", "b"):
+        nodes[f"b_{half}"] = nodes[f"c_{half}"] = f"d_{half}"
+        nodes[f"e_{half}"] = "0"
+    nodes["vss"] = "0"
     return "\n".join([
         f"* {cell} offset",
         f'.include "{header}"',
@@ -133,7 +138,10 @@ def run_offset(deck, folder):
     match = re.search(r"\(v\(d_a\)\s*-\s*v\(d_b\)\)\s*\*\s*1e6\s*=\s*(\S+)", done.stdout)
     if not match:
         raise BenchError("ngspice printed no offset")
-    return float(match[1])
+    offset = float(match[1])
+    if not math.isfinite(offset):
+        raise BenchError(f"ngspice printed an offset of {match[1]}")
+    return offset
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,9 @@
 import functools
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -44,7 +46,16 @@ def library():
     for folder in (python / "pycell4klayout-api" / "source" / "python", python):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit writes its preprocessed modules under fixed names in the temporary
+    # folder and deletes them, so parallel builds race; each import gets its own folder.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="indgrid-kit-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
     found = db.Library.library_by_name("SG13_dev")
     if found is None:

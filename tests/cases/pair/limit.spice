@@ -1,0 +1,26 @@
+* ============================================================================
+* limit.spice -- collector imbalance either side of 2 %
+* ============================================================================
+
+.subckt past_pair C_A B_A E_A C_B B_B E_B VSS
+XQA1 C_A B_A E_A VSS npn13G2 Nx=1
+XQB1 C_B B_B E_B VSS npn13G2 Nx=1
+Cg0 C_A VSS 1.01005e-13
+Cg1 C_B VSS 9.8995e-14
+Cg2 B_A VSS 5e-15
+Cg3 B_B VSS 5e-15
+Cg4 E_A VSS 5e-15
+Cg5 E_B VSS 5e-15
+.ends
+
+.subckt under_pair C_A B_A E_A C_B B_B E_B VSS
+XQA1 C_A B_A E_A VSS npn13G2 Nx=1
+XQB1 C_B B_B E_B VSS npn13G2 Nx=1
+Cg0 C_A VSS 1.00995e-13
+Cg1 C_B VSS 9.9005e-14
+Cg2 B_A VSS 5e-15
+Cg3 B_B VSS 5e-15
+Cg4 E_A VSS 5e-15
+Cg5 E_B VSS 5e-15
+.ends
+
