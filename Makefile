@@ -22,7 +22,7 @@ gds:
 	$(PYTHON) -m indgrid gds $(BUILD)/gds $(CELLS)
 
 netlists:
-	bash benches/netlist.sh $(BUILD)/netlists $(CELLS:%=xschem/%.sch)
+	bash benches/netlist.sh $(CELLS)
 
 pictures: gds
 	for cell in $(CELLS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done

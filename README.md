@@ -1,0 +1,41 @@
+# indgrid
+
+indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the guard_ring and hbt_pair primitives, their test cells and their sign-off.
+
+## 1. Tools
+
+The project needs these tools of the machine image, with the ihp-sg13g2 kit under PDK_ROOT.
+
+| Tool | Used for |
+|---|---|
+| signoff | The project's sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
+| python3 with klayout | Layout generators, own checks, benches and tests |
+| xschem | Schematics, netlisted for LVS and ngspice |
+| ngspice | Bench simulations with the kit's models |
+| magic, netgen, klayout | Called by signoff |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending.
+
+## 2. Use
+
+On a fresh machine two commands build and check everything.
+
+| Command | Result |
+|---|---|
+| `make` | Every layout in build/gds and every netlist in build/netlists, from source |
+| `make test` | The own layout checks, pytest, then `signoff run` on every configuration, whole |
+
+`make check` runs the own guard check on every test cell. `make pictures` redraws the pictures in doc/images from the GDS. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
+
+## 3. Layout
+
+The folders follow the flow from source to sign-off.
+
+| Folder | Contents |
+|---|---|
+| indgrid/ | Kit access, primitives, test cells, own checks, command line |
+| xschem/ | Schematics of the test cells |
+| benches/ | Netlisting script and bench commands |
+| signoff/ | Configurations, the locked limits and the pending list |
+| tests/ | pytest suites, cases/ for inputs written here, faults/ for planted-fault patches |
+| doc/ | Datasheets, the design review, the CI time table |
