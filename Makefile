@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-CELLS    := pair_n1_u2 pair_n2_u2 pair_n1_u4 ring_ptap ring_ntap
+CELLS    := pair_n1_u2 pair_n2_u2 pair_n10_u2 pair_n1_u4 pair_n10_u4 ring_ptap ring_ntap
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png)
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# pair.py -- pair capacitance balance and Vbe offset
+# pair.py -- pair capacitance, resistance balance and Vbe offset
 # ============================================================================
 
 import argparse
@@ -11,9 +11,18 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from indgrid import extract  # noqa: E402
+
 SIGNALS = ("C", "B", "E")
 HALVES  = ("A", "B")
 BIAS_A  = 100e-6
+
+# Wire corners of the kit's cornerRES.lib sections, as rule variants of the
+# Magic extraction file. Mismatch and statistical sections keep the wire
+# corner of their base section, since they vary the resistor devices only.
+RES_CORNERS = {"typ": "nominal", "wcs": "high", "bcs": "low"}
 
 
 class BenchError(RuntimeError):
@@ -145,6 +154,57 @@ def run_offset(deck, folder):
 
 
 # ----------------------------------------------------------------------------
+# Wire resistance
+# ----------------------------------------------------------------------------
+
+def res_variant(header):
+    """The rule variant named by the header's cornerRES.lib selection."""
+    selected = set()
+    for line in header.split("\n"):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".lib":
+            continue
+        if Path(words[1].strip("'\"")).name.lower() != "cornerres.lib":
+            continue
+        if len(words) != 3:
+            raise BenchError(f"the model header line {line.strip()!r} selects no single cornerRES.lib section")
+        selected.add(words[2].lower())
+    if not selected:
+        raise BenchError("the model header selects no cornerRES.lib section")
+    if len(selected) > 1:
+        raise BenchError(f"the model header selects cornerRES.lib sections {', '.join(sorted(selected))}")
+    section = selected.pop()
+    match = re.fullmatch(r"res_(typ|wcs|bcs)(_mismatch|_stat)?", section)
+    if not match:
+        raise BenchError(f"cornerRES.lib section {section} is not res_typ, res_wcs or res_bcs")
+    return RES_CORNERS[match[1]]
+
+
+def res_imbalance(path, cell, variant):
+    """Greatest relative difference of pin-to-units resistance between the halves, with its signal and values."""
+    extraction = extract.Extraction(path, cell, variant)
+    worst = (-1.0, None, None)
+    for signal in SIGNALS:
+        halves = []
+        for half in HALVES:
+            net = extraction.net(f"{signal}_{half}")
+            foreign = sorted({terminal.signal for terminal in net.terminals} - {signal})
+            if foreign:
+                raise BenchError(f"{cell} net {net.net} reaches {' and '.join(foreign)} terminals")
+            halves.append(net)
+        counts = [len(net.terminals) for net in halves]
+        if counts[0] != counts[1]:
+            raise BenchError(f"{cell} nets {signal}_A and {signal}_B reach {counts[0]} and {counts[1]} units")
+        a, b = halves[0].joined, halves[1].joined
+        if a + b <= 0:
+            raise BenchError(f"{cell} nets {signal}_A and {signal}_B have no wire resistance")
+        percent = 200 * abs(a - b) / (a + b)
+        if percent > worst[0]:
+            worst = (percent, signal, (a, b))
+    return worst
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -155,6 +215,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the pair cells' GDS")
     arguments = parser.parse_args(argv)
 
     try:
@@ -176,7 +237,17 @@ def main(argv=None):
             raise BenchError(f"no model header at {arguments.header}")
         deck = offset_deck(arguments.header.resolve(), arguments.netlist.resolve(), arguments.offset, cells[arguments.offset][0])
         print(f"dvbe_uv = {run_offset(deck, arguments.folder):.6g}")
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+
+        # Resistance balance
+        variant = res_variant(arguments.header.read_text(errors="replace"))
+        worst = (-1.0, None, None)
+        for name in arguments.cells:
+            percent, signal, (a, b) = res_imbalance(arguments.gds / f"{name}.gds", name, variant)
+            print(f"* {name} {signal}_A/{signal}_B {percent:.4f} % of {a:.4f} and {b:.4f} ohm, {variant} rules")
+            if percent > worst[0]:
+                worst = (percent, name, signal)
+        print(f"res_imbalance_pct = {worst[0]:.6g}")
+    except (BenchError, extract.ExtractError, OSError, subprocess.TimeoutExpired) as error:
         print(f"pair: {error}", file=sys.stderr)
         return 1
     return 0

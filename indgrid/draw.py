@@ -29,6 +29,12 @@ def box(cell, name, left, bottom, right, top):
     return shape
 
 
+def rect(cell, name, shape):
+    """A box already built, on a named layer."""
+    shapes(cell, name).insert(shape)
+    return shape
+
+
 def label(cell, metal, text, point):
     shapes(cell, f"{metal}.text").insert(db.Text(text, db.Trans(point)))
 

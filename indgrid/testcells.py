@@ -13,9 +13,11 @@ from indgrid.cells.hbt_pair import hbt_pair
 # ----------------------------------------------------------------------------
 
 PAIRS = {
-    "pair_n1_u2": dict(nx=1, units=2),
-    "pair_n2_u2": dict(nx=2, units=2),
-    "pair_n1_u4": dict(nx=1, units=4),
+    "pair_n1_u2":  dict(nx=1,  units=2),
+    "pair_n2_u2":  dict(nx=2,  units=2),
+    "pair_n10_u2": dict(nx=10, units=2),
+    "pair_n1_u4":  dict(nx=1,  units=4),
+    "pair_n10_u4": dict(nx=10, units=4),
 }
 
 
