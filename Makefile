@@ -10,7 +10,7 @@ CELLS    := pair_n1_u2 pair_n2_u2 pair_n10_u2 pair_n1_u4 pair_n10_u4 ring_ptap r
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png)
 
-.PHONY: all gds netlists check test signoff pictures clean
+.PHONY: all gds netlists check test signoff pictures sweep clean
 
 all: gds netlists
 
@@ -23,6 +23,9 @@ gds:
 
 netlists:
 	bash benches/netlist.sh $(CELLS)
+
+sweep: netlists
+	$(PYTHON) benches/pair_sweep.py --out doc/pair_sweep.md
 
 pictures: gds
 	for cell in $(CELLS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done

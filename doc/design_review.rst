@@ -4,25 +4,35 @@ indgrid design review
 1. Introduction
 ===============
 
-1.1 This table holds every finding of the two reviews of the plan in
-``architecture.md``. Rows 1 to 10 come from the first review, in which three
-reviewers each looked for one kind of failure across the whole design. Rows
-11 to 13 come from the second review (issue 7). Each row gives the failing
-case, its severity, the fix made in the plan (or the reason there is none),
-the test or run that must cover it, and the state of that test at this
-commit.
+1.1 This table holds every finding of the reviews of the plan, the indgrid
+architecture, and of the primitives built to it. Rows 1 to 10 come from the
+first review, in which three reviewers each looked for one kind of failure
+across the whole design. Rows 11 to 13 come from the second review (issue
+7), and rows 14 to 16 from a review of the revised plan that ran small
+ngspice networks with the kit's models at all five corners. Rows 17 to 20
+were found while the primitives were mended in issue 9, by a review that
+ran the generators at sizes beyond the test cells and planted layout
+mutations, and by the sweeps and reasoning of that work. Each row gives the
+failing case, its severity, the fix (or the reason there is none), the test
+or run that must cover it, and the state of that test at this commit.
 
 1.2 Cases 11 and 12 were found by reading the plan. Nothing was simulated
 for them, and their figures are hand estimates. Case 13 was true of the
-plan, whose section 3.3 mirrors each route with the same layers, and the
-``hbt_pair`` generator was drawn to the fix. The severities of cases 11 to
-13 were set here from the cases.
+plan, whose section 3.3 then mirrored each route with the same layers. The
+severities of cases 11 to 20 were set here from the cases.
 
-1.3 At this commit the project holds only the skeleton, the ``guard_ring``
-and ``hbt_pair`` primitives, their test cells, the pair bench and the own
-guard check. The TIA core ``rgc_tia`` is the work of issues 4 and 5.
+1.3 At this commit the project holds the skeleton, the ``guard_ring`` and
+``hbt_pair`` primitives, the own wire resistance extraction
+``indgrid.extract``, their test cells, the pair bench and the own guard
+check. The TIA core ``rgc_tia`` is the work of issues 4 and 5, and the
+fuse read path ``fuse_read`` that of issue 10.
 
-1.4 A state is either *exists* or *not built yet*. A row that is not built
+1.4 Row 17 changes the plan. Section 3.2 of the architecture draws two
+units a half as one ABBA row. ``hbt_pair`` now draws them as an AB over BA
+quad, for the reason given in the row, and the review of that change is
+part of the row.
+
+1.5 A state is either *exists* or *not built yet*. A row that is not built
 yet names the part that will build its test. The row changes to *exists* in
 the change that lands that part together with the test. When a pending part
 must follow a rule from this review, the rule is recorded in that part's row
@@ -32,7 +42,7 @@ meets its rows.
 2. Findings
 ===========
 
-The table below gives one row for each finding of the two reviews.
+The table below gives one row for each finding.
 
 .. list-table::
    :header-rows: 1
@@ -159,25 +169,27 @@ The table below gives one row for each finding of the two reviews.
        differential falls to about 5 mV, so parts misread on a slow supply
        while every row passes.
      - medium: a wrong word, but on slow ramps only
-     - Run the 100 mismatch samples at the 1 ms ramp as well, in a project
-       study held to the same limits. Size the sense current at the lowest
-       POR trip voltage.
-     - That study, with read_mc and margin_mc.
-     - Not built yet (``fuse_read``). The rule is recorded in the pending
-       row part:block:fuse_read.
+     - The locked fuse specification gained read_mc_slow and
+       margin_mc_slow, the same 100 samples and limits at a 1 ms ramp. The
+       sense current is to be sized at the lowest POR trip voltage.
+     - read_mc_slow and margin_mc_slow.
+     - Not built yet (``fuse_read``). Both rows are on the pending list,
+       and the rule is recorded in the row part:block:fuse_read.
    * - 12
-     - The X feed must source Q1's 0.7 mA within 20 uA, but npn mirrors
-       only sink current and the plan's only PMOS are small switches. A
-       resistor feed is forbidden, and it would also fail: at slow_cold
-       with rppd 10 % high it gives 0.47 mA against RE's 0.66 mA, and Q3
-       falls to about 0.5 mA. RC2 and RC3 also set the currents of Q2 and
-       Q3, whatever the reference does.
+     - The X feed must source Q1's current, but npn mirrors only sink
+       current and the plan named no sourcing device. At slow_cold with
+       rppd 10 % high a resistor feed gives 0.47 mA against RE's 0.66 mA.
+       RC2 and RC3 also set the currents of Q2 and Q3, whatever the
+       reference does.
      - high: the planned bias cannot be built
-     - X is fed from an sg13_hv_pmos mirror that copies Q1's current. Its
-       noise, headroom and capacitance at X are budgeted. Q2 and Q3 are
-       budgeted as currents set by RC2 and RC3.
-     - The Rf current in the five-corner DC table, and the power, noise
-       and bw rows.
+     - The plan compares an undegenerated sg13_hv_pmos source, mirrored
+       from a Vbe/R replica of RE, with an rppd feed at all five corners
+       and keeps one. The feed's budget is 6 pA/rtHz averaged over the
+       noise span, 20 fF at X and no saturation at slow_cold. Q2 and Q3
+       are budgeted as currents set by RC2 and RC3, at 0.3 mA and 1.0 mA
+       at tt.
+     - The five-corner DC table with the Rf current and both feeds, the
+       power row at fast_hot, the noise and bw rows at slow_cold.
      - Not built yet (``rgc_tia``). The rule is recorded in the pending
        row part:block:rgc_tia.
    * - 13
@@ -186,15 +198,118 @@ The table below gives one row for each finding of the two reviews.
        ABBA/BAAB, A and its mirror B cross between the rows at one point on
        one layer, and the collectors short.
      - high: every matched pair is open or shorted
-     - One row (ABBA): each of C, B and E runs on two tracks that trade
-       places at two crossings, a quarter pitch inside the outer units. At
-       one crossing A jogs and B jumps over on the next metal. At the other
-       crossing the roles swap. Each net then has equal length on each
-       track, one jog, one jump and the same via count. Two rows
-       (ABBA/BAAB): the second row and B's links between the rows are the
-       copy of the first row and A's links turned 180 degrees about the
-       centre. A's links lie at the left end and B's at the right, so they
-       never meet.
-     - LVS of the three pair test cells (every port matched, no short),
-       and the pair_cap row.
-     - Exists (fixed in ``hbt_pair``).
+     - Matched crossings. In an ABBA row each of C, B and E runs on two
+       tracks that trade places twice. At one crossing A jogs and B jumps
+       over on the next metal, and at the other the roles swap. The second
+       row and B's links are the first row and A's links turned 180
+       degrees about the centre. Two units a half became a mirrored quad
+       with one crossing, as row 17 gives.
+     - LVS of the five pair test cells (every port matched, no short), the
+       pair_cap and pair_res rows, and the symmetry test of
+       ``tests/test_hbt_pair.py`` at every Nx.
+     - Exists.
+   * - 14
+     - An sg13_hv_pmos trim switch of 2 um (L = 0.4 um) is 4.0 to 7.9 kOhm
+       at the 1.6 to 1.8 V of X and OUT. With 2 um and 4 um switches the
+       span at slow_hot is 1.55 dB even with legs of no resistance, short
+       of the 1.8 dB of trim_span. With one span for all corners, the
+       lowest code at fast_cold read 49.95 dBOhm.
+     - high: trim_span and zt_codes fail
+     - Switches of at least 6 um and 12 um, wider for mismatch. Their 31 to
+       82 fF is carried in the bw and peaking budgets at every code, and
+       the gain plan takes the span per corner, so the highest code at tt
+       is 53.4 dBOhm or more.
+     - trim_span, trim_step_min, trim_step_max and the codes rows at every
+       corner, with the switches in the extracted netlist.
+     - Not built yet (``rgc_tia``, trim).
+   * - 15
+     - Holding 4kT/Rs of a degenerated MOS feed of X to 6 pA/rtHz needs Rs
+       of 460 Ohm or more. The PMOS must then be 80 um or wider at
+       slow_cold. Its source capacitance bypasses Rs above 1 to 2 GHz, so
+       its noise averages 7.2 pA/rtHz, and its 94 fF at X leaves the gain
+       stage alone at 15.1 GHz.
+     - medium
+     - No degeneration. A MOS feed is a short device at high overdrive
+       (about 20 um by 0.5 um, 5.0 to 5.9 pA/rtHz, 12 to 15 fF). The rppd
+       feed gives 3.2 to 4.4 pA/rtHz and about 2 fF.
+     - The five-corner comparison of both feeds in the TIA datasheet, and
+       the noise and bw rows.
+     - Not built yet (``rgc_tia``).
+   * - 16
+     - The plan's hand DC figures disagreed with the kit's models. X sits
+       at 1.75 to 1.81 V at slow_cold, Q2 runs at 1.41 and 0.65 times its
+       tt current, Q3 with a resistor feed at 1.79 and 0.35 times, and Q4
+       without a collector resistor reaches a Vce of 1.77 to 1.86 V at
+       fast_hot. No row failed on these numbers.
+     - low
+     - The plan carries the solved figures, sizes Q4's collector resistor
+       at fast_hot (0.65 to 0.95 kOhm at 0.3 mA), and budgets the resistor
+       feed with Q3 at 0.35 times for bandwidth and 1.79 times for power.
+     - The five-corner DC table, and the vce and power rows.
+     - Not built yet (``rgc_tia``).
+   * - 17
+     - A one-row ABBA pair drew more capacitance imbalance the larger its
+       Nx: 0.91 % at Nx 1 and 2.23 % at Nx 10, over the 2 % of pair_cap from
+       Nx 7 (emitter nets, a sweep of the generator at commit 41a6f02 with
+       ``signoff extract``). The tracks ended at the outer units' centres
+       and crossed a quarter pitch into the inner units, so the near track
+       of each half ran over a different share of emitter pads and of the
+       gaps between them, and the gaps grow with the pad. Crossings on the
+       unit boundaries and tracks to the row ends brought it to 0.54 %,
+       falling with Nx, in a sweep of that intermediate generator, which
+       was not kept. A one-row pair still cannot balance wiring
+       resistance, since no turn or mirror maps A's taps, three pitches
+       apart, onto B's, one pitch apart.
+     - medium: pair_cap fails at large Nx, pair_res on every one-row pair
+     - Two units a half are drawn as an AB over BA quad that is its own
+       mirror image with the halves exchanged. The halves must cross once
+       on the axis, where A goes over on Metal4 and B under on Metal2. The
+       review of this change found two cases. The crossing is the one
+       asymmetry and leaves 0.725 % of capacitance imbalance at Nx 1. The
+       resistance balance rests on the kit's extraction rules giving Metal2
+       and Metal4, and Via2 and Via3, equal values at every corner, which
+       the pair bench reads from the kit on every run, so a kit that broke
+       it would show in pair_res.
+     - pair_cap and pair_res on pair_n1_u2, pair_n2_u2 and pair_n10_u2 at
+       three corners, the symmetry test at every Nx, and ``make sweep``
+       (doc/pair_sweep.md, 60 sizes).
+     - Exists.
+   * - 18
+     - Magic extracts no resistance in the wires to an npn13G2, so a layout
+       mutation that took six vias out of one unit's tap passed DRC, LVS,
+       the guard check and pair_cap.
+     - high: a matched pair may carry any resistance mismatch
+     - ``indgrid.extract`` measures wire resistance from a net's pin to its
+       npn13G2 terminals with klayout.pex and the kit's Magic sheet and via
+       values. The pair bench prints res_imbalance_pct from it for the new
+       pair_res row. signoff/pending holds part:tool:npn_wire_res while
+       Magic leaves these wires out.
+     - pair_res on every pair cell, the planted fault emitter_tap_vias
+       (caught by spec:pair_res with LVS clean), and
+       ``tests/test_extract.py`` against a hand calculation of a straight
+       track with two vias.
+     - Exists.
+   * - 19
+     - hbt_pair took any Nx and any pitch of at least the device width.
+       The npn13G2 PCell draws a broken device outside its declared range
+       of Nx without a word, and a gap between units under pSD.b (0.31 um)
+       fails DRC rule pSD.b, as pitches of 6.75, 6.8 and 7.0 um did at Nx
+       1 in a DRC sweep of the intermediate generator of row 17.
+     - medium: a size that a review tries gives a broken pair
+     - hbt_pair refuses an Nx outside the PCell's declared range, read from
+       the kit, and a pitch whose gap is neither zero nor at least pSD.b,
+       with an error that names the range.
+     - The refusal tests of ``tests/test_hbt_pair.py``, and ``make sweep``
+       at the least spaced pitch.
+     - Exists.
+   * - 20
+     - Half B's pin of the four-unit pair lay at the left end of the upper
+       row, which is not the turned image of half A's pin. The capacitance
+       balance does not see where a pin is, but the resistance from the
+       pin to the units differs between the halves. This was found by
+       reasoning and not measured on the old layout.
+     - medium: pair_res fails on every four-unit pair
+     - Half B's pin is placed at the turned image of half A's.
+     - pair_res on pair_n1_u4 and pair_n10_u4, and the pin check of the
+       symmetry test.
+     - Exists.

@@ -1,6 +1,6 @@
 # indgrid
 
-indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the guard_ring and hbt_pair primitives, their test cells and their sign-off.
+indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the guard_ring and hbt_pair primitives, the own wire resistance extraction, their test cells and their sign-off.
 
 ## 1. Tools
 
@@ -25,7 +25,7 @@ On a fresh machine two commands build and check everything.
 | `make` | Every layout in build/gds and every netlist in build/netlists, from source |
 | `make test` | The own layout checks, pytest, then `signoff run` on every configuration, whole |
 
-`make check` runs the own guard check on every test cell. `make pictures` redraws the pictures in doc/images from the GDS. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
+`make check` runs the own guard check on every test cell. `make pictures` redraws the pictures in doc/images from the GDS. `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It is not part of CI. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
 
 ## 3. Layout
 
@@ -33,9 +33,9 @@ The folders follow the flow from source to sign-off.
 
 | Folder | Contents |
 |---|---|
-| indgrid/ | Kit access, primitives, test cells, own checks, command line |
+| indgrid/ | Kit access, primitives, test cells, own checks, wire resistance extraction, command line |
 | xschem/ | Schematics of the test cells |
-| benches/ | Netlisting script and bench commands |
+| benches/ | Netlisting script, bench commands and the size sweep |
 | signoff/ | Configurations, the locked limits and the pending list |
 | tests/ | pytest suites, cases/ for inputs written here, faults/ for planted-fault patches |
 | doc/ | Datasheets, the design review, the CI time table |
