@@ -10,11 +10,10 @@ from pathlib import Path
 import klayout.db as db
 import klayout.pex as pex
 
-from indgrid import kit
+from indgrid import gds, kit
 from indgrid.draw import METALS, VIAS
 
 DEVICE     = "npn13G2"
-GDS_HEADER = b"\x00\x06\x00\x02"
 RULE_FILE  = Path("libs.tech") / "magic" / "ihp-sg13g2-extract.tech"
 
 # Each variant is read from every Magic style named here; they must agree.
@@ -160,32 +159,10 @@ def rules(variant="nominal", path=None):
 # ----------------------------------------------------------------------------
 
 def read(path, cell=None):
-    file = Path(path)
-    if not file.is_file():
-        raise ExtractError(f"no GDS at {path}")
     try:
-        with open(file, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise ExtractError(f"cannot read {path}: {error.strerror or error}") from None
-    if head != GDS_HEADER:
-        raise ExtractError(f"{path} is not a GDSII stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(file))
-    except Exception as error:
-        raise ExtractError(f"cannot read {path}: {str(error).strip()}") from None
-
-    if cell is not None:
-        found = layout.cell(cell)
-        if found is None:
-            raise ExtractError(f"{path} has no cell {cell}")
-        return layout, found
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise ExtractError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+        return gds.read(path, cell)
+    except gds.GdsError as error:
+        raise ExtractError(str(error)) from None
 
 
 @dataclass(frozen=True)

@@ -1,47 +1,16 @@
 # ============================================================================
 # guard.py -- every npn13G2 sits in a closed ptap ring tied to ground
 # ============================================================================
-#
-#   python3 -m indgrid.checks guard FILE.gds [--cell NAME] [--ground VSS]
-#                                            [--distance 2.0]
-#
-# The layout is flattened (shapes of every level, in the frame of the cell).
-#
-# Device: one merged polygon of TRANS.drawing that holds an EmWind.drawing
-#         shape (the npn13G2 PCell draws both).
-# Ring:   one merged polygon of (Activ.drawing AND pSD.drawing) NOT
-#         NWell.drawing that has a hole. A ring holds a device when the
-#         device's TRANS polygon lies wholly inside one of its holes. A ring
-#         with a gap has no hole and holds nothing.
-# Tied:   Cont.drawing inside the ring, a merged Metal1.drawing polygon that
-#         covers one of those contacts, and on that polygon a Metal1.text
-#         whose string is the ground name.
-# Distance: the least distance from the device's TRANS polygon to the edge
-#         of the hole that holds it; exactly the limit passes.
-#
-# Note: the kit's npn13G2 PCell draws its own closed Activ/pSD ring (no
-# contacts) around TRANS, so by the definition above every PCell device is
-# held by at least that ring. The ring judged for a device is the nearest
-# tied ring that holds it; when none is tied, the ring that comes nearest to
-# being tied (then the nearest) is judged and the device fails cause 2. A
-# device with no ground ring at all therefore fails as "not tied".
-#
-# Causes, each reported at most once per device, with its centre in um:
-#   1 not inside a closed ptap ring
-#   2 the ring is not tied to the ground label
-#   3 the ring is farther than the distance from the device
 
 import argparse
 import math
-from pathlib import Path
 
 import klayout.db as db
 
-from indgrid import kit
+from indgrid import gds, kit
 
 NAME = "guard"
 DEVICE = "npn13G2"
-GDS_HEADER = b"\x00\x06\x00\x02"   # first GDSII record: HEADER, 2-byte int
 
 TIE_STEPS = (
     "no Cont.drawing over the ring",
@@ -69,35 +38,10 @@ class Failures(list):
 
 def read(path, cell=None):
     """The layout and the cell to judge, or GuardError saying why not."""
-    file = Path(path)
-    if not file.is_file():
-        raise GuardError(f"no such file: {path}")
     try:
-        with open(file, "rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise GuardError(f"cannot read {path}: {error}") from None
-    if head != GDS_HEADER:
-        raise GuardError(f"{path} is not a GDSII stream (no HEADER record)")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(file))
-    except Exception as error:
-        raise GuardError(f"cannot read {path}: {str(error).strip()}") from None
-
-    if cell is not None:
-        found = layout.cell(cell)
-        if found is None:
-            raise GuardError(f"{path} has no cell {cell!r}")
-        return layout, found
-    tops = list(layout.top_cells())
-    if not tops:
-        raise GuardError(f"{path} has no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(top.name for top in tops))
-        raise GuardError(f"{path} has several top cells ({names}): name one with --cell")
-    return layout, tops[0]
+        return gds.read(path, cell)
+    except gds.GdsError as error:
+        raise GuardError(str(error)) from None
 
 
 def region(layout, cell, name):
@@ -189,8 +133,21 @@ class Ring:
 def check(path, cell=None, ground="VSS", distance_um=2.0):
     """The failing places of the guard check, one string each.
 
-    Raises GuardError (or any other exception) when the check cannot be run:
-    a missing or unreadable file, no top cell or no npn13G2.
+    A device is a merged TRANS polygon holding an EmWind shape. A ring is a
+    merged polygon of Activ and pSD outside NWell that has a hole, and it
+    holds a device that lies wholly inside the hole. It is tied when a
+    contact inside it is covered by Metal1 that carries the ground label.
+    The distance is from the device to the edge of its hole, and exactly
+    the limit passes. Each device fails at most once for each cause: not
+    inside a closed ptap ring, ring not tied, ring too far.
+
+    The kit's npn13G2 PCell draws its own closed ring with no contacts, so
+    every device is held by at least that ring. The ring judged is the
+    nearest tied one, or else the one that comes nearest to being tied, and
+    a device with no ground ring therefore fails as not tied.
+
+    Raises GuardError when the check cannot be run: a missing or unreadable
+    file, no top cell or no npn13G2.
     """
     if not ground:
         raise GuardError("the ground name is empty")
