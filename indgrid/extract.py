@@ -177,20 +177,14 @@ class Terminal:
         return f"{self.signal} of the {DEVICE} at ({self.device.x * kit.DBU:.3f}, {self.device.y * kit.DBU:.3f})"
 
 
-def device_shapes(cell, name):
-    layout = cell.layout()
-    return db.Region(cell.begin_shapes_rec(layout.layer(*kit_layer(name))))
-
-
 def own_terminals(cell):
     """Collector and base strips and emitter pad of one npn13G2, in its own frame."""
-    strips = sorted(device_shapes(cell, "Metal1.pin").each(), key=lambda polygon: polygon.bbox().center().y)
-    if len(strips) != 2:
-        raise ExtractError(f"{cell.name} shows {len(strips)} Metal1 pins, not a collector and a base")
-    emitter = device_shapes(cell, "Metal2.drawing").bbox()
-    if emitter.empty():
-        raise ExtractError(f"{cell.name} has no Metal2 emitter pad")
-    return [("C", "Metal1", strips[1]), ("B", "Metal1", strips[0]), ("E", "Metal2", db.Polygon(emitter))]
+    try:
+        shapes = kit.npn_terminals(cell)
+    except kit.KitError as error:
+        raise ExtractError(str(error)) from None
+    metals = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}
+    return [(signal, metals[signal], db.Polygon(shape)) for signal, shape in shapes.items()]
 
 
 def terminals(top):

@@ -122,3 +122,21 @@ def rule(name):
 
 def to_dbu(value_um):
     return int(round(value_um / DBU))
+
+
+# ----------------------------------------------------------------------------
+# Device terminals
+# ----------------------------------------------------------------------------
+
+def npn_terminals(cell):
+    """Collector strip, base strip and emitter pad of an npn13G2 cell, as boxes in its own frame."""
+    layout = cell.layout()
+    strips = sorted((polygon.bbox() for polygon in
+                     db.Region(cell.begin_shapes_rec(layout.layer(*layer("Metal1.pin")))).each()),
+                    key=lambda box: box.center().y)
+    if len(strips) != 2:
+        raise KitError(f"{cell.name} shows {len(strips)} Metal1 pins, not a collector and a base")
+    emitter = db.Region(cell.begin_shapes_rec(layout.layer(*layer("Metal2.drawing")))).bbox()
+    if emitter.empty():
+        raise KitError(f"{cell.name} has no Metal2 emitter pad")
+    return {"C": strips[1], "B": strips[0], "E": emitter}

@@ -41,12 +41,10 @@ def build_ring(layout, name):
         guard_ring(top, outer.enlarged(well, well), 0.5, "ntap", "VDD")
 
     # Device pins
-    strips = db.Region(device.begin_shapes_rec(layout.layer(*kit.layer("Metal1.pin"))))
-    collector, base = sorted(strips.each(), key=lambda polygon: -polygon.bbox().center().y)
-    emitter = db.Region(device.begin_shapes_rec(layout.layer(*kit.layer("Metal2.drawing")))).bbox()
-    draw.label(top, "Metal1", "C", collector.bbox().center())
-    draw.label(top, "Metal1", "B", base.bbox().center())
-    draw.label(top, "Metal2", "E", emitter.center())
+    pins = kit.npn_terminals(device)
+    draw.label(top, "Metal1", "C", pins["C"].center())
+    draw.label(top, "Metal1", "B", pins["B"].center())
+    draw.label(top, "Metal2", "E", pins["E"].center())
     return top
 
 

@@ -22,13 +22,7 @@ class Sketch:
         self.top = self.layout.create_cell(name)
         self.device = kit.pcell(self.layout, "npn13G2", Nx=1)
 
-        # Terminal boxes in the device's frame
-        strips = sorted((polygon.bbox() for polygon in self.region("Metal1.pin").each()),
-                        key=lambda box: box.center().y)
-        self.own = {"C": strips[1], "B": strips[0], "E": self.region("Metal2.drawing").bbox()}
-
-    def region(self, name):
-        return db.Region(self.device.begin_shapes_rec(self.layout.layer(*kit.layer(name))))
+        self.own = kit.npn_terminals(self.device)
 
     def unit(self, x, y=0):
         """Place one npn13G2 with its origin at (x, y); its terminal boxes in the top cell."""

@@ -15,22 +15,6 @@ UNITS   = (2, 4)
 # Device geometry
 # ----------------------------------------------------------------------------
 
-def device_shapes(device):
-    """The PCell's collector strip, base strip and emitter pad, as boxes in its own frame."""
-    layout = device.layout()
-    strips = sorted(db.Region(device.begin_shapes_rec(layout.layer(*kit.layer("Metal1.pin")))).each(),
-                    key=lambda polygon: polygon.bbox().center().y)
-    if len(strips) != 2:
-        raise kit.KitError(f"npn13G2 shows {len(strips)} Metal1 pins, not a collector and a base")
-    emitter = db.Region(device.begin_shapes_rec(layout.layer(*kit.layer("Metal2.drawing")))).bbox()
-    return {"C": strips[1].bbox(), "B": strips[0].bbox(), "E": emitter}
-
-
-def device_pins(device):
-    """Centre lines of the collector and base strips and the emitter pad, in dbu."""
-    return {signal: shape.center().y for signal, shape in device_shapes(device).items()}
-
-
 def nx_range(device):
     """Least and greatest emitter count that the kit's npn13G2 PCell declares."""
     for parameter in device.pcell_declaration().get_parameters():
@@ -47,7 +31,7 @@ class Plan:
     """Two Metal3 tracks a signal along a row of units, the near one over the pins."""
 
     def __init__(self, device, columns, pitch):
-        shapes      = device_shapes(device)
+        shapes      = kit.npn_terminals(device)
         pins        = {signal: shape.center().y for signal, shape in shapes.items()}
         self.half   = draw.snap(draw.via_size() / 2 + draw.via_enclosure())
         self.slim   = draw.snap(draw.via_size() / 2 + draw.um(max(kit.rule("V1_c"), kit.rule("Vn_c"))))
@@ -181,7 +165,7 @@ def draw_quad(top, device, plan, bottom):
     """A cross quad whose halves are mirror images, but for one crossing a signal.
 
     The crossing of the lower row is the one place where the mirror would short
-    the halves. Half A goes up to Metal4 there and half B down to Metal2; the
+    the halves. Half A goes up to Metal4 there and half B down to Metal2. The
     kit's extraction rules give both metals and both via layers the same
     resistance, so the two halves keep equal wiring resistance.
     """
