@@ -251,7 +251,8 @@ The table below gives one row for each finding.
      - A one-row ABBA pair drew more capacitance imbalance the larger its
        Nx: 0.91 % at Nx 1 and 2.23 % at Nx 10, over the 2 % of pair_cap from
        Nx 7 (emitter nets, a sweep of the generator at commit 41a6f02 with
-       ``signoff extract``). The tracks ended at the outer units' centres
+       ``signoff extract`` and the pair bench's capacitance sum, by a
+       study script that was not kept). The tracks ended at the outer units' centres
        and crossed a quarter pitch into the inner units, so the near track
        of each half ran over a different share of emitter pads and of the
        gaps between them, and the gaps grow with the pad. Crossings on the
