@@ -6,7 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 
-CELLS    := pair_n1_u2 pair_n2_u2 pair_n10_u2 pair_n1_u4 pair_n10_u4 ring_ptap ring_ntap
+PAIRS    := pair_n1_u2 pair_n2_u2 pair_n10_u2 pair_n1_u4 pair_n10_u4
+RINGS    := ring_ptap ring_ntap
+RARRAYS  := rarray_r11 rarray_r12 rarray_q4
+MIMS     := mim_u4 mim_u4u4 mim_u2u6
+FUSES    := fuse_link
+CELLS    := $(PAIRS) $(RINGS) $(RARRAYS) $(MIMS) $(FUSES)
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png)
 
@@ -34,8 +39,15 @@ pictures: gds
 # Own checks
 # ----------------------------------------------------------------------------
 
+# Each check runs on the cells that hold what it judges. A ring or a fuse
+# link has no matched devices, and a MIM bank's dummy ring is tested in pytest.
 check: gds
-	for cell in $(CELLS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
+	for cell in $(PAIRS) $(RINGS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
+	for cell in $(PAIRS); do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device npn13G2 --match E_A,E_B || exit 1; done
+	for cell in rarray_r11 rarray_r12; do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device rppd --match R1A,R2A || exit 1; done
+	$(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/rarray_q4.gds --device rppd --match R1A,R2A,R3A,R4A
+	for cell in mim_u4u4 mim_u2u6; do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device cmim --match T1,T2 || exit 1; done
+	for cell in $(RARRAYS); do $(PYTHON) -m indgrid.checks dummies $(BUILD)/gds/$$cell.gds --ground VSS || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

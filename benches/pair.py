@@ -3,17 +3,15 @@
 # ============================================================================
 
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from indgrid import extract  # noqa: E402
+from indgrid import extract, spice  # noqa: E402
 
 SIGNALS = ("C", "B", "E")
 HALVES  = ("A", "B")
@@ -32,33 +30,6 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Netlist capacitance
 # ----------------------------------------------------------------------------
-
-def subcircuits(text):
-    """Each subcircuit's ports and body lines, with continuation lines joined and names in lower case."""
-    text = re.sub(r"\n[ \t]*\+", " ", text.lower())
-    found, current = {}, None
-    for number, line in enumerate(text.split("\n"), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0]
-        if keyword == ".subckt":
-            if current or len(words) < 2:
-                raise BenchError(f"line {number}: unexpected .subckt")
-            if words[1] in found:
-                raise BenchError(f"line {number}: subcircuit {words[1]} is defined twice")
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif keyword == ".ends":
-            if not current:
-                raise BenchError(f"line {number}: .ends without .subckt")
-            current = None
-        elif current:
-            found[current][1].append((number, words))
-    if current:
-        raise BenchError(f"subcircuit {current} has no .ends")
-    return found
-
 
 def value(word):
     scales = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -100,7 +71,7 @@ def imbalance(total):
 
 
 def pair_cells(text, names):
-    cells = subcircuits(text)
+    cells = spice.subcircuits(text)
     missing = [name for name in names if name.lower() not in cells]
     if missing:
         raise BenchError(f"the netlist has no subcircuit {', '.join(missing)}")
@@ -129,8 +100,10 @@ def offset_deck(header, netlist, cell, ports):
         f"ia 0 d_a dc {BIAS_A}",
         f"ib 0 d_b dc {BIAS_A}",
         ".control",
+        "set num_threads=1",
         "op",
-        "print (v(d_a) - v(d_b)) * 1e6",
+        "let offset_uv = (v(d_a) - v(d_b)) * 1e6",
+        "print offset_uv",
         ".endc",
         ".end",
         "",
@@ -138,19 +111,7 @@ def offset_deck(header, netlist, cell, ports):
 
 
 def run_offset(deck, folder):
-    path = folder / "pair_offset.spice"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "pair_offset.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed on the offset deck; see {folder / 'pair_offset.log'}")
-    match = re.search(r"\(v\(d_a\)\s*-\s*v\(d_b\)\)\s*\*\s*1e6\s*=\s*(\S+)", done.stdout)
-    if not match:
-        raise BenchError("ngspice printed no offset")
-    offset = float(match[1])
-    if not math.isfinite(offset):
-        raise BenchError(f"ngspice printed an offset of {match[1]}")
-    return offset
+    return spice.printed(spice.run(deck, folder, "pair_offset"), "offset_uv")
 
 
 # ----------------------------------------------------------------------------
@@ -247,7 +208,7 @@ def main(argv=None):
             if percent > worst[0]:
                 worst = (percent, name, signal)
         print(f"res_imbalance_pct = {worst[0]:.6g}")
-    except (BenchError, extract.ExtractError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, spice.SpiceError, extract.ExtractError, OSError) as error:
         print(f"pair: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from indgrid import kit
+
 HEADER = b"\x00\x06\x00\x02"   # first GDSII record: HEADER, 2-byte int
 
 
@@ -44,3 +46,23 @@ def read(path, cell=None):
         names = ", ".join(sorted(top.name for top in tops))
         raise GdsError(f"{path} has several top cells ({names}): name one")
     return layout, tops[0]
+
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+
+def region(layout, cell, name):
+    """The flattened polygons of one kit layer under cell."""
+    index = layout.find_layer(*kit.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def texts(layout, cell, name):
+    """The flattened texts of one kit layer under cell."""
+    index = layout.find_layer(*kit.layer(name))
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.begin_shapes_rec(index))

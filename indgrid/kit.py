@@ -5,6 +5,7 @@
 import functools
 import json
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -13,7 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-DBU = 0.001
+DBU      = 0.001
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
 class KitError(RuntimeError):
@@ -116,6 +118,39 @@ def rule(name):
     """A design rule of the kit's PCell technology, in um."""
     try:
         return float(rules()[name])
+    except KeyError:
+        raise KitError(f"the kit has no rule {name}") from None
+
+
+@functools.lru_cache(maxsize=None)
+def deck_rules():
+    path = klayout_root() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def deck_rule(name):
+    """A value of the kit's DRC deck that the PCell technology lacks, such as Mim_gR."""
+    try:
+        return float(deck_rules()[name])
+    except KeyError:
+        raise KitError(f"the kit's DRC deck has no rule {name}") from None
+
+
+def si(text):
+    """A kit value with an SI prefix, such as '0.11m' or '0.50u', as a plain number."""
+    found = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*([mun]?)\s*", str(text))
+    if not found:
+        raise KitError(f"cannot read the kit value {text!r}")
+    try:
+        return float(found.group(1)) * PREFIXES[found.group(2)]
+    except ValueError:
+        raise KitError(f"cannot read the kit value {text!r}") from None
+
+
+def quantity(name):
+    """A PCell technology value written with an SI prefix, such as rppd_minW, as a plain number."""
+    try:
+        return si(rules()[name])
     except KeyError:
         raise KitError(f"the kit has no rule {name}") from None
 

@@ -5,8 +5,11 @@
 import klayout.db as db
 
 from indgrid import draw, kit
+from indgrid.cells.fuse_testcells import FUSES, build_fuse
 from indgrid.cells.guard_ring import guard_ring
 from indgrid.cells.hbt_pair import hbt_pair
+from indgrid.cells.mim_testcells import MIMS, build_mim
+from indgrid.cells.rppd_testcells import RARRAYS, build_rarray
 
 # ----------------------------------------------------------------------------
 # Pairs
@@ -50,7 +53,18 @@ def build_ring(layout, name):
 
 RINGS = ("ring_ptap", "ring_ntap")
 
-BUILDERS = {**{name: build_pair for name in PAIRS}, **{name: build_ring for name in RINGS}}
+
+# ----------------------------------------------------------------------------
+# Every test cell
+# ----------------------------------------------------------------------------
+
+BUILDERS = {
+    **{name: build_pair   for name in PAIRS},
+    **{name: build_ring   for name in RINGS},
+    **{name: build_rarray for name in RARRAYS},
+    **{name: build_mim    for name in MIMS},
+    **{name: build_fuse   for name in FUSES},
+}
 
 
 def build(name):

@@ -347,7 +347,7 @@ def test_gds_without_npn_is_an_error(tmp_path):
     case = Case()
     case.ring(db.Box(0, 0, 10000, 10000))
     assert_error(*run_cli(case.write(tmp_path, "no_npn")))
-    with pytest.raises(guard.GuardError):
+    with pytest.raises(guard.CheckError):
         guard.check(tmp_path / "no_npn.gds")
 
 

@@ -7,5 +7,28 @@
 # main(argv) -> exit code: 0 pass, 1 fail, 2 the check could not be run.
 
 CHECKS = {
-    "guard": "indgrid.checks.guard",
+    "guard":    "indgrid.checks.guard",
+    "centroid": "indgrid.checks.centroid",
+    "dummies":  "indgrid.checks.dummies",
 }
+
+
+class CheckError(RuntimeError):
+    """A check could not be run on its input: never a pass."""
+
+
+def read(path, cell=None):
+    """The layout and the cell to judge, or CheckError saying why not."""
+    from indgrid import gds
+
+    try:
+        return gds.read(path, cell)
+    except gds.GdsError as error:
+        raise CheckError(str(error)) from None
+
+
+def could_not_run(name, error):
+    """Print why a check could not run, and give its exit code 2."""
+    kind = "" if isinstance(error, CheckError) else f"{type(error).__name__}: "
+    print(f"{name}: ERROR: {kind}{error}", flush=True)
+    return 2

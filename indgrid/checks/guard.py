@@ -7,7 +7,8 @@ import math
 
 import klayout.db as db
 
-from indgrid import gds, kit
+from indgrid.checks import CheckError, could_not_run, read
+from indgrid.gds import region, texts
 
 NAME = "guard"
 DEVICE = "npn13G2"
@@ -20,44 +21,12 @@ TIE_STEPS = (
 TIED = len(TIE_STEPS)
 
 
-class GuardError(RuntimeError):
-    """The check could not be run on this input: never a pass."""
-
-
 class Failures(list):
     """The failing places (list of str), and how many devices were judged."""
 
     def __init__(self, lines=(), devices=0):
         super().__init__(lines)
         self.devices = devices
-
-
-# ----------------------------------------------------------------------------
-# Reading
-# ----------------------------------------------------------------------------
-
-def read(path, cell=None):
-    """The layout and the cell to judge, or GuardError saying why not."""
-    try:
-        return gds.read(path, cell)
-    except gds.GdsError as error:
-        raise GuardError(str(error)) from None
-
-
-def region(layout, cell, name):
-    """The flattened polygons of one kit layer under cell."""
-    index = layout.find_layer(*kit.layer(name))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
-def texts(layout, cell, name):
-    """The flattened texts of one kit layer under cell."""
-    index = layout.find_layer(*kit.layer(name))
-    if index is None:
-        return db.Texts()
-    return db.Texts(cell.begin_shapes_rec(index))
 
 
 # ----------------------------------------------------------------------------
@@ -146,17 +115,17 @@ def check(path, cell=None, ground="VSS", distance_um=2.0):
     nearest tied one, or else the one that comes nearest to being tied, and
     a device with no ground ring therefore fails as not tied.
 
-    Raises GuardError when the check cannot be run: a missing or unreadable
+    Raises CheckError when the check cannot be run: a missing or unreadable
     file, no top cell or no npn13G2.
     """
     if not ground:
-        raise GuardError("the ground name is empty")
+        raise CheckError("the ground name is empty")
     try:
         distance_um = float(distance_um)
     except (TypeError, ValueError):
-        raise GuardError(f"the distance {distance_um!r} is not a number") from None
+        raise CheckError(f"the distance {distance_um!r} is not a number") from None
     if not math.isfinite(distance_um) or distance_um < 0:
-        raise GuardError(f"the distance {distance_um} um is not a length")
+        raise CheckError(f"the distance {distance_um} um is not a length")
 
     layout, top = read(path, cell)
     dbu = layout.dbu
@@ -168,7 +137,7 @@ def check(path, cell=None, ground="VSS", distance_um=2.0):
     trans = layer("TRANS.drawing").merged()
     devices = list(trans.interacting(layer("EmWind.drawing")).each())
     if not devices:
-        raise GuardError(f"cell {top.name!r} of {path} holds no {DEVICE} "
+        raise CheckError(f"cell {top.name!r} of {path} holds no {DEVICE} "
                          "(no TRANS.drawing polygon with EmWind.drawing)")
     devices.sort(key=lambda polygon: (polygon.bbox().center().x, polygon.bbox().center().y))
 
@@ -243,9 +212,7 @@ def main(argv=None):
     try:
         failures = check(arguments.file, arguments.cell, arguments.ground, arguments.distance)
     except Exception as error:  # an error is never a pass
-        kind = "" if isinstance(error, GuardError) else f"{type(error).__name__}: "
-        print(f"{NAME}: ERROR: {kind}{error}", flush=True)
-        return 2
+        return could_not_run(NAME, error)
     for line in failures:
         print(line)
     if failures:

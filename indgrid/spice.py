@@ -1,0 +1,85 @@
+# ============================================================================
+# spice.py -- netlist subcircuits and batch ngspice runs
+# ============================================================================
+
+import math
+import os
+import re
+import subprocess
+
+# A hang guard only: every bench deck of this project ends in seconds.
+HANG_GUARD = 600
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Each subcircuit's ports and body lines, with continuation lines joined and names in lower case."""
+    text = re.sub(r"\n[ \t]*\+", " ", text.lower())
+    found, current = {}, None
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0]
+        if keyword == ".subckt":
+            if current or len(words) < 2:
+                raise SpiceError(f"line {number}: unexpected .subckt")
+            if words[1] in found:
+                raise SpiceError(f"line {number}: subcircuit {words[1]} is defined twice")
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif keyword == ".ends":
+            if not current:
+                raise SpiceError(f"line {number}: .ends without .subckt")
+            current = None
+        elif current:
+            found[current][1].append((number, words))
+    if current:
+        raise SpiceError(f"subcircuit {current} has no .ends")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def run(deck, folder, stem):
+    """Write a deck as STEM.spice, run ngspice in batch on one thread, keep STEM.log; its standard output."""
+    path = folder / f"{stem}.spice"
+    log = folder / f"{stem}.log"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=folder, capture_output=True,
+                              text=True, timeout=HANG_GUARD, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice hung on {path.name}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted", text):
+        raise SpiceError(f"ngspice failed on {path.name}; see {log}")
+    return done.stdout
+
+
+def printed(output, name):
+    """The one finite value that ngspice printed as 'name = value'."""
+    matches = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output)
+    if not matches:
+        raise SpiceError(f"ngspice printed no {name}")
+    if len(matches) > 1:
+        raise SpiceError(f"ngspice printed {name} {len(matches)} times")
+    try:
+        number = float(matches[0])
+    except ValueError:
+        raise SpiceError(f"ngspice printed {name} as {matches[0]!r}, not a number") from None
+    if not math.isfinite(number):
+        raise SpiceError(f"ngspice printed {name} as {matches[0]}, not a finite number")
+    return number
