@@ -12,19 +12,23 @@ across the whole design. Rows 11 to 13 come from the second review (issue
 ngspice networks with the kit's models at all five corners. Rows 17 to 20
 were found while the primitives were mended in issue 9, by a review that
 ran the generators at sizes beyond the test cells and planted layout
-mutations, and by the sweeps and reasoning of that work. Each row gives the
+mutations, and by the sweeps and reasoning of that work. Rows 21 to 27 were
+found while rppd_array, mim_bank, fuse_link and the centroid and dummies
+checks were built in issue 3, by trial sign-off runs, size sweeps and
+reading the kit's rules. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
 1.2 Cases 11 and 12 were found by reading the plan. Nothing was simulated
 for them, and their figures are hand estimates. Case 13 was true of the
 plan, whose section 3.3 then mirrored each route with the same layers. The
-severities of cases 11 to 20 were set here from the cases.
+severities of cases 11 to 27 were set here from the cases.
 
-1.3 At this commit the project holds the skeleton, the ``guard_ring`` and
-``hbt_pair`` primitives, the own wire resistance extraction
-``indgrid.extract``, their test cells, the pair bench and the own guard
-check. The TIA core ``rgc_tia`` is the work of issues 4 and 5, and the
+1.3 At this commit the project holds the skeleton, the primitives
+``guard_ring``, ``hbt_pair``, ``rppd_array``, ``mim_bank`` and
+``fuse_link``, the own wire resistance extraction ``indgrid.extract``,
+their test cells, the pair, rarray and mim benches and the own guard,
+centroid and dummies checks. The TIA core ``rgc_tia`` is the work of issues 4 and 5, and the
 fuse read path ``fuse_read`` that of issue 10.
 
 1.4 Row 17 changes the plan. Section 3.2 of the architecture draws two
@@ -119,11 +123,12 @@ The table below gives one row for each finding.
        stretch row over mismatch. rarray_ratio stays, because the extracted
        device sizes follow the drawn geometry below LVS's 1 % tolerance.
      - A planted fault with one rppd segment 0.5 % short, which must fail
-       rarray_ratio while LVS passes. pair_cap with a planted asymmetric
+       rarray_ratio while LVS passes (fault rarray_short,
+       ``tests/faults/rarray_short.patch``). pair_cap with a planted asymmetric
        collector route (fault pair_c_long,
        ``tests/faults/pair_c_long.patch``, caught by spec:pair_cap).
-     - pair_cap fault: exists. rarray_ratio fault: not built yet
-       (``rppd_array``).
+     - Exists. The fault rarray_short gives 0.24 % with LVS clean in the
+       run of doc/prims.rst section 1.
    * - 7
      - On a 1 ms ramp the full-swing trim outputs settle only when the
        supply does, 100 us after its 90 % crossing. Any fixed settling band
@@ -313,4 +318,78 @@ The table below gives one row for each finding.
      - Half B's pin is placed at the turned image of half A's.
      - pair_res on pair_n1_u4 and pair_n10_u4, and the pin check of the
        symmetry test.
+     - Exists.
+   * - 21
+     - rppd segments at the least spacing merge their SalBlocks. Magic then
+       takes every body's length from the merged block, so a segment drawn
+       0.5 % short was extracted at the full 10 um and rarray_ratio could
+       not see it. The same layout failed DRC rules Rppd.c, Sal.e, Rppd.a
+       and Rppd.e.
+     - high: rarray_ratio could never fail
+     - The array pitch keeps the SalBlock, pSD and EXTBlock of neighbouring
+       segments apart by their spacing rules (w plus 0.82 um).
+     - The fault rarray_short, caught by spec:rarray_ratio with LVS clean,
+       and a DRC and LVS sweep of 49 sizes in a scratch configuration.
+     - Exists.
+   * - 22
+     - mim_bank accepted units that miss the rows. Wiring and plate fringes
+       add a share of capacitance that grows as the unit shrinks, and the
+       joints beside a bank load a small section as much as a large one:
+       8 um units gave 4.7 % and 1.1 %, and sections of 2 and 14 failed
+       the ratio at every size up to 30 um.
+     - medium: a size that a review tries misses mim_value or mim_ratio
+     - The columns stand 3.64 um apart, and the generator refuses units
+       under 16 um, rings deeper than 2, and unequal sections that differ
+       by more than 4 units or take more than two rows.
+     - The refusal tests of ``tests/test_mim_bank.py`` just past each bound,
+       and a sweep of 208 banks through signoff at three corners, whose
+       scratch scripts were not kept (doc/prims.rst section 6.1).
+     - Exists.
+   * - 23
+     - A bank of large units could hold more MIM than the kit allows on a
+       chip (MIM.gR, 174800 um2), as a 75 um bank of 8 and 8 units with a
+       ring of 2 did at 360000 um2. The rule is in the kit's DRC deck and
+       not in the PCell rules that indgrid read.
+     - medium: a generated bank fails the kit's DRC alone
+     - mim_bank reads MIM.gR from the kit's deck and refuses a bank whose
+       units, dummies included, exceed it.
+     - The refusal test just past the bound and the accepted bank just
+       under it, in ``tests/test_mim_bank.py``.
+     - Exists.
+   * - 24
+     - ``draw.via_array`` spaced every array at the plain via space. An
+       array of more than 3 by 3 cuts needs the wider space of rules V1.b1
+       and Vn.b1 in one direction. No test cell drew such an array.
+     - low: a wide tap of a later block fails DRC
+     - Arrays of more than 3 by 3 cuts space their rows at the array
+       space, and keep 3 rows where the wider space would leave fewer.
+     - ``tests/test_draw.py`` at the edge of 3 by 3.
+     - Exists.
+   * - 25
+     - fuse_link sizes its heads as if every contact carried an equal share
+       of the programming current. The PCell's own contact bar next to the
+       link carries more than its share. The kit gives no programming
+       current for an rsil link, so the 15 mA of the test cell is a design
+       value.
+     - low: a head may fail before the link on silicon
+     - None here. The heads hold contacts for the whole current beyond the
+       PCell's bar, and the figures are stated in doc/prims.rst section 7.
+     - None. It needs a programming bench with a thermal model, which the
+       kit lacks.
+     - Not built yet.
+   * - 26
+     - The centroid check takes a resistor as the one net through its
+       bodies. Resistors that share a node, as in a divider, form one net,
+       and the check stops with an error instead of judging them.
+     - low: the check cannot judge a divider, and says so
+     - None yet. The rppd arrays keep every resistor's ends apart.
+     - The error case of ``tests/test_centroid.py``.
+     - Exists as a refusal.
+   * - 27
+     - The dummies check judges rppd segments only. A MIM bank's dummy ring
+       has no own check in ``make check``.
+     - low: a bank without dummies would pass ``make check``
+     - The dummy ring of every bank is checked in the bank's tests at every
+       size of their sweep, and the generator refuses a bank with no ring.
+     - ``tests/test_mim_bank.py``.
      - Exists.

@@ -51,6 +51,10 @@ def via_space():
     return max(um(kit.rule("V1_b")), um(kit.rule("Vn_b")))
 
 
+def via_array_space():
+    return max(um(kit.rule("V1_b1")), um(kit.rule("Vn_b1")))
+
+
 def via_enclosure():
     return um(max(kit.rule("V1_c1"), kit.rule("Vn_c1")))
 
@@ -62,14 +66,24 @@ def via_array(cell, via, area):
     placed = []
     columns = max(1, (inner.width() + space) // (size + space))
     rows = max(1, (inner.height() + space) // (size + space))
+
+    # An array of more than 3 by 3 cuts needs the wider array space between
+    # its rows (V1.b1, Vn.b1), the plain space between its columns.
+    row_space = space
+    if columns > 3 and rows > 3:
+        wide = (inner.height() + via_array_space()) // (size + via_array_space())
+        if wide > 3:
+            row_space, rows = via_array_space(), wide
+        else:
+            rows = 3
     span_x = columns * size + (columns - 1) * space
-    span_y = rows * size + (rows - 1) * space
+    span_y = rows * size + (rows - 1) * row_space
     x0 = snap(inner.center().x - span_x / 2)
     y0 = snap(inner.center().y - span_y / 2)
     for column in range(columns):
         for row in range(rows):
             x = x0 + column * (size + space)
-            y = y0 + row * (size + space)
+            y = y0 + row * (size + row_space)
             placed.append(box(cell, f"{via}.drawing", x, y, x + size, y + size))
     return placed
 

@@ -1,6 +1,6 @@
 # indgrid
 
-indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the guard_ring and hbt_pair primitives, the own wire resistance extraction, their test cells and their sign-off.
+indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the primitives guard_ring, hbt_pair, rppd_array, mim_bank and fuse_link, the own wire resistance extraction, their test cells and their sign-off.
 
 ## 1. Tools
 
@@ -25,7 +25,7 @@ On a fresh machine two commands build and check everything.
 | `make` | Every layout in build/gds and every netlist in build/netlists, from source |
 | `make test` | The own layout checks, pytest, then `signoff run` on every configuration, whole |
 
-`make check` runs the own guard check on every test cell. `make pictures` redraws the pictures in doc/images from the GDS. `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It is not part of CI. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
+`make check` runs the own layout checks guard, centroid and dummies on the test cells that hold what each judges. `make pictures` redraws the pictures in doc/images from the GDS. `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It is not part of CI. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
 
 ## 3. Layout
 
