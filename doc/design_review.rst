@@ -329,7 +329,9 @@ The table below gives one row for each finding.
      - The array pitch keeps the SalBlock, pSD and EXTBlock of neighbouring
        segments apart by their spacing rules (w plus 0.82 um).
      - The fault rarray_short, caught by spec:rarray_ratio with LVS clean,
-       and a DRC and LVS sweep of 49 sizes in a scratch configuration.
+       the dummies check, which fails a neighbour whose SalBlock differs
+       (``tests/test_dummies.py``, merged blocks at a 0.8 um pitch), and a
+       DRC and LVS sweep of 49 sizes in a scratch configuration.
      - Exists.
    * - 22
      - mim_bank accepted units that miss the rows. Wiring and plate fringes

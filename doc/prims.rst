@@ -59,7 +59,10 @@ SIGNOFF PASS.
 
 Each test cell is drawn by ``python3 -m indgrid gds build/gds`` and has its
 own xschem schematic in xschem/, netlisted by benches/netlist.sh. LVS
-compares the two. The table below lists the cells.
+compares the two. The schematics of the rarray and mim cells are written by
+benches/schematics.py from the test-cell tables, without the dummies, which
+LVS drops as shorted. They are committed, and tests/test_schematics.py
+holds them to their generator. The table below lists the cells.
 
 .. list-table::
    :header-rows: 1
@@ -662,7 +665,8 @@ fails when the area-weighted centroids of two groups lie more than one
 database unit apart. It runs on the five pair cells (E_A, E_B), the three
 rarray cells (R1A to R4A) and the two banks of two sections (T1, T2).
 ``dummies`` fails a matched rppd segment that lacks a segment with the same
-body and heads at the array pitch on either side. It runs on the three
+body, heads, contacts, SalBlock, pSD and EXTBlock at the array pitch on
+either side, so SalBlocks that run into one fail it too. It runs on the three
 rarray cells. An rppd body is a PolyRes shape within pSD and SalBlock and
 outside nSD, as in the kit's LVS deck. ``make check`` runs all three checks
 and stops at the first failure. A ring or a fuse link holds no matched

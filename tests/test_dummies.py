@@ -144,6 +144,25 @@ def test_longer_head_fails(tmp_path):
     assert len(failures) == 1 and failures[0].endswith("the neighbour's GatPoly heads differ"), failures
 
 
+@pytest.mark.parametrize("index, side", [(0, "x - pitch"), (4, "x + pitch")])
+def test_extra_contact_in_a_dummy_fails(tmp_path, index, side):
+    array = Array()
+    placed = row(array, "DMMMD")
+    head = placed[index]["low"]
+    size = draw.um(0.16)
+    array.box("Cont", head.left + 20, head.bottom + 20, head.left + 20 + size, head.bottom + 20 + size)
+    failures = fails(array.write(tmp_path / "contact.gds"))
+    assert len(failures) == 1, failures
+    assert side in failures[0] and failures[0].endswith("the neighbour's Cont.drawing differ"), failures
+
+
+def test_merged_salblocks_fail(tmp_path):
+    """At a 0.8 um pitch the SalBlocks of 0.5 um segments run into one, whose length Magic gives every body."""
+    failures = fails(build(tmp_path, "DMMMD", pitch=800))
+    assert len(failures) == 6, failures
+    assert all("SalBlock.drawing" in line for line in failures), failures
+
+
 def test_given_pitch(tmp_path):
     path = build(tmp_path, "DMMMD")
     assert dummies.check(path, pitch_um=2.0) == []

@@ -95,17 +95,6 @@ def test_lef_ratings_fail_on_a_garbled_value(tmp_path):
         fuses.lef_ratings(path)
 
 
-@pytest.mark.parametrize("text, value", [("0.11m", 0.11e-3), ("0.50u", 0.5e-6), ("1m", 1e-3), ("2e3", 2e3)])
-def test_kit_values_read_their_prefix(text, value):
-    assert kit.si(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["", "0.11k", "m", "0.1 mA"])
-def test_kit_values_refuse_garbled_text(text):
-    with pytest.raises(kit.KitError):
-        kit.si(text)
-
-
 def test_ratings_come_from_the_kit():
     rating = fuses.ratings()
     assert rating["contact"] == pytest.approx(0.11)

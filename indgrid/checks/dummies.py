@@ -16,6 +16,11 @@ NAME   = "dummies"
 DEVICE = "rppd"
 SIDES  = (("x - pitch", -1), ("x + pitch", 1))
 
+# Layers of a segment beside its body and heads that set its extracted size.
+# Magic takes a body's length from the SalBlock over it, so a block merged
+# with a neighbour's shows here as a neighbour that differs.
+MARKS = ("SalBlock.drawing", "pSD.drawing", "EXTBlock.drawing", "Cont.drawing")
+
 
 class Failures(list):
     """The failing places (list of str), the matched segments and the row pitches in um."""
@@ -30,6 +35,7 @@ class Failures(list):
 class Segment:
     body:   db.Polygon
     heads:  db.Region
+    marks:  dict
     labels: set
 
     @property
@@ -56,10 +62,13 @@ def segments(layout, top):
     nets = Nets(layout, top, {DEVICE: (bodies, "poly")})
     owners = nets.owners(DEVICE)
     gate = region(layout, top, "GatPoly.drawing").merged()
+    layers = {name: region(layout, top, name).merged() for name in MARKS}
     found = []
     for body in nets.layers[DEVICE].each():
         heads = gate.interacting(db.Region(body))
-        found.append(Segment(body, heads, set(nets.labels.get(owners[body], ()))))
+        poly = heads + db.Region(body)
+        marks = {name: shapes.interacting(poly) for name, shapes in layers.items()}
+        found.append(Segment(body, heads, marks, set(nets.labels.get(owners[body], ()))))
     return found
 
 
@@ -79,8 +88,8 @@ def check(path, cell=None, ground="VSS", pitch_um=None):
     net carries none or both. Segments with the same y extent form a row,
     and the pitch of a row is its least centre spacing unless pitch_um is
     given. A matched segment passes when the segments at x - pitch and
-    x + pitch in its row have the same body and the same GatPoly heads
-    moved by the pitch.
+    x + pitch in its row have the same body, GatPoly heads, contacts and
+    SalBlock, pSD and EXTBlock moved by the pitch.
 
     Raises CheckError when the check cannot be run: a missing or unreadable
     file, a bad pitch, or no matched rppd segment.
@@ -160,6 +169,10 @@ def check(path, cell=None, ground="VSS", pitch_um=None):
                 failures.append(f"{text}: the neighbour's body differs")
             elif not same_shapes(segment.heads, neighbour.heads, shift):
                 failures.append(f"{text}: the neighbour's GatPoly heads differ")
+            else:
+                differ = [name for name in MARKS if not same_shapes(segment.marks[name], neighbour.marks[name], shift)]
+                if differ:
+                    failures.append(f"{text}: the neighbour's {', '.join(differ)} differ")
 
     used = sorted({pitches[segment.row] for segment in matched if segment.row in pitches})
     return Failures(failures, matched=len(matched), pitches=[value * dbu / 2 for value in used])
