@@ -31,6 +31,7 @@ netlists:
 
 sweep: netlists
 	$(PYTHON) benches/pair_sweep.py --out doc/pair_sweep.md
+	$(PYTHON) benches/prims_sweep.py --out doc/prims_sweep.md
 
 pictures: gds
 	for cell in $(CELLS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done

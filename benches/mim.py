@@ -3,6 +3,8 @@
 # ============================================================================
 
 import argparse
+import json
+import math
 import os
 import re
 import sys
@@ -21,6 +23,38 @@ NUMBER    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[afpnumkgt
 
 class BenchError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Bank table
+# ----------------------------------------------------------------------------
+
+def length(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def read_table(path):
+    """Banks from a JSON object of name -> {w, l, sections}; a missing or garbled file fails."""
+    try:
+        found = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"no bank table at {path}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"bank table {path} is not JSON: {error}") from None
+    if not isinstance(found, dict) or not found:
+        raise BenchError(f"bank table {path} is not an object of banks")
+    table = {}
+    for name, entry in found.items():
+        if not isinstance(entry, dict) or sorted(entry) != ["l", "sections", "w"]:
+            raise BenchError(f"bank {name} of {path} is not an object of w, l and sections")
+        sections = entry["sections"]
+        if not length(entry["w"]) or not length(entry["l"]):
+            raise BenchError(f"bank {name} of {path} has w {entry['w']!r} and l {entry['l']!r}, not lengths in um")
+        if (not isinstance(sections, list) or not sections
+                or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in sections)):
+            raise BenchError(f"bank {name} of {path} has sections {sections!r}, not a list of unit counts")
+        table[name] = dict(w=entry["w"], l=entry["l"], sections=tuple(sections))
+    return table
 
 
 # ----------------------------------------------------------------------------
@@ -132,9 +166,12 @@ def main(argv=None, table=None):
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--table", type=Path, help="bank table as JSON, name -> {w, l, sections}")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.table is not None:
+            table = read_table(arguments.table)
         unknown = [cell for cell in arguments.cells if cell not in table]
         if unknown:
             raise BenchError(f"no bank definition for {' '.join(unknown)}")

@@ -81,20 +81,26 @@ def write_views(cases):
 # Checks and figures
 # ----------------------------------------------------------------------------
 
-def drawn_checks(config):
-    """Pass or fail of DRC and LVS for each cell, from signoff's report."""
-    subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs"], cwd=ROOT, capture_output=True, text=True)
-    report = ROOT / "build" / "signoff" / "sweep" / "report.json"
+def drawn_status(report):
+    """Pass or fail of DRC and LVS for each cell, from a signoff report.json."""
     if not report.is_file():
         raise RuntimeError(f"signoff wrote no report at {report}")
+    try:
+        checks = json.loads(report.read_text())["checks"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RuntimeError(f"cannot read {report}: {error}") from None
     found = {}
-    checks = json.loads(report.read_text())["checks"]
     for check in ("drc", "lvs"):
         if check not in checks:
             raise RuntimeError(f"signoff's report has no {check} check")
         for item in checks[check]["items"]:
             found[(check, item["name"])] = item["status"]
     return found
+
+
+def drawn_checks(config):
+    subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs"], cwd=ROOT, capture_output=True, text=True)
+    return drawn_status(ROOT / "build" / "signoff" / "sweep" / "report.json")
 
 
 def balance(config, cases):

@@ -330,8 +330,8 @@ The table below gives one row for each finding.
        segments apart by their spacing rules (w plus 0.82 um).
      - The fault rarray_short, caught by spec:rarray_ratio with LVS clean,
        the dummies check, which fails a neighbour whose SalBlock differs
-       (``tests/test_dummies.py``, merged blocks at a 0.8 um pitch), and a
-       DRC and LVS sweep of 49 sizes in a scratch configuration.
+       (``tests/test_dummies.py``, merged blocks at a 0.8 um pitch), and
+       the sizes of ``make sweep`` (doc/prims_sweep.md).
      - Exists.
    * - 22
      - mim_bank accepted units that miss the rows. Wiring and plate fringes
@@ -344,8 +344,10 @@ The table below gives one row for each finding.
        under 16 um, rings deeper than 2, and unequal sections that differ
        by more than 4 units or take more than two rows.
      - The refusal tests of ``tests/test_mim_bank.py`` just past each bound,
-       and a sweep of 208 banks through signoff at three corners, whose
-       scratch scripts were not kept (doc/prims.rst section 6.1).
+       ``make sweep``, which draws each bound on both sides
+       (doc/prims_sweep.md), and a sweep of 208 banks through signoff at
+       three corners, whose scratch scripts were not kept (doc/prims.rst
+       section 6.1).
      - Exists.
    * - 23
      - A bank of large units could hold more MIM than the kit allows on a

@@ -311,7 +311,9 @@ accepts. It refuses any other value with an error that names the rule.
 
 A sweep of 49 sizes (w 0.5 to 5 um, l 0.5 to 40 um, five ratios, one and
 two dummies a side) passed DRC and LVS in a scratch configuration of this
-issue. Its scripts were not kept.
+issue, whose scripts were not kept. The committed study ``make sweep``
+draws nine of these sizes at the edges of the range and writes
+doc/prims_sweep.md, where every array passes DRC, LVS and rarray_ratio.
 
 5.2 Placement and routes
 ------------------------
@@ -440,6 +442,14 @@ ring of 1, value and ratio, all at fast_cold.
 The worst accepted banks were 16 x 16 um units in sections of 6 and 6 with
 a ring of 2 (2.443 %) and 16 x 16 um units in sections of 2 and 6 (0.376 %).
 
+``make sweep`` draws every bound of the table on both sides, with the test
+cells, and writes doc/prims_sweep.md. It draws a refused size with
+``draw_bank``, the part of mim_bank that holds the kit's limits only. Every
+bank passes DRC and LVS there and every accepted bank holds both rows. Of
+the refused banks only sections of 4 and 10 miss a row (0.516 %). The
+bound on the count difference is stricter than it needs to be, since
+sections of 2 and 8 give only 0.095 %.
+
 6.2 Placement and routes
 ------------------------
 
@@ -527,10 +537,9 @@ of architecture section 5. The table below gives the parameters.
      - programming current in mA
      - above zero, while the head stays within 20 um
 
-The test cell fuse_link has w 0.5 um, l 2 um and current_ma 15. It and eight
-cells at the edges of the range (w 0.5 to 10 um, l 0.5 um to 1 mm, 0.05 to
-40 mA) passed DRC, LVS and extraction in a scratch configuration of this
-issue.
+The test cell fuse_link has w 0.5 um, l 2 um and current_ma 15. It and five
+links at the edges of the range (w 0.5 and 10 um, l 0.5 um and 1 mm, 0.01
+and 40 mA) pass DRC and LVS in doc/prims_sweep.md.
 
 7.2 Pins and heads
 ------------------

@@ -13,8 +13,8 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-from indgrid import kit                         # noqa: E402
-from indgrid.cells.mim_bank import mim_bank     # noqa: E402
+from indgrid import kit                                 # noqa: E402
+from indgrid.cells.mim_bank import draw_bank, mim_bank  # noqa: E402
 
 SWEEP = [
     dict(w=16.0,  l=16.0,  sections=(2,)),
@@ -195,3 +195,44 @@ ACCEPTED = [
 def test_accepted_edges(size):
     layout, cell = build(**size)
     assert cell.bbox().width() > 0
+
+
+# ----------------------------------------------------------------------------
+# Drawing past the bounds
+# ----------------------------------------------------------------------------
+
+def test_drawn_past_bound():
+    size = dict(w=16.0, l=16.0, sections=(4, 8))
+    with pytest.raises(ValueError, match="differ and take 4 matched rows"):
+        build(**size)
+    layout = kit.new_layout()
+    bank = Drawn(layout, draw_bank(layout, "bank", **size))
+    nets = [top for _, top, _ in bank.units()]
+    assert (nets.count("T1"), nets.count("T2"), nets.count("BOT")) == (4, 8, 18)
+    assert {bottom for _, _, bottom in bank.units()} == {"BOT"}
+
+
+DRAWING_REFUSED = [
+    ("plate under two stubs",  dict(w=6.17, l=16.0),                     "under the 5.44 x 1.9 um its stubs need"),
+    ("plate under one stub",   dict(w=16.0, l=2.38),                     "under the 5.44 x 1.9 um its stubs need"),
+    ("under the kit's width",  dict(w=1.13, l=16.0),                     "under the kit's MIM width 1.14 um"),
+    ("no dummies",             dict(w=16.0, l=16.0, dummies=0),          "1 or more whole units deep, not 0"),
+    ("three sections",         dict(w=16.0, l=16.0, sections=(2, 2, 2)), "1 to 2 sections, not 3"),
+    ("odd count",              dict(w=16.0, l=16.0, sections=(3,)),      "no common-centroid placement"),
+    ("over the chip's MIM",    dict(w=69.69, l=69.69, sections=(8, 8)),  "over the kit's 174800 um2 for a chip"),
+]
+
+
+@pytest.mark.parametrize("size, message", [case[1:] for case in DRAWING_REFUSED],
+                         ids=[case[0] for case in DRAWING_REFUSED])
+def test_drawing_refused(size, message):
+    with pytest.raises(ValueError, match=message.replace(".", r"\.")):
+        draw_bank(kit.new_layout(), "bank", **size)
+
+
+@pytest.mark.parametrize("size", [dict(w=6.18, l=16.0), dict(w=16.0, l=2.4), dict(w=16.0, l=16.0, dummies=3)])
+def test_drawing_edges(size):
+    layout = kit.new_layout()
+    assert draw_bank(layout, "bank", **size).bbox().width() > 0
+    with pytest.raises(ValueError, match="least side|1 to 2 whole units deep"):
+        build(**size)

@@ -243,3 +243,50 @@ def test_failing_input(header, tmp_path, capsys, netlist, cells, which, message)
     assert code == 1, out + err
     assert err.startswith("mim: ") and message in err, err
     assert "cap_err_pct" not in out and "ratio_err_pct" not in out
+
+
+# ----------------------------------------------------------------------------
+# Bank table file
+# ----------------------------------------------------------------------------
+
+def run_table(folder, cells, table, header, capsys):
+    code = mim.main([*cells, "--netlist", str(CASES / "limit.spice"), "--header", str(header),
+                     "--folder", str(folder), "--table", str(table)])
+    printed = capsys.readouterr()
+    return code, printed.out, printed.err
+
+
+def test_table_file_read(header, tmp_path, capsys):
+    table = tmp_path / "table.json"
+    table.write_text('{"value_past": {"w": 20, "l": 20.0, "sections": [2, 2]}}')
+    code, out, err = run_table(tmp_path, ["value_past"], table, header, capsys)
+    assert code == 0, err
+    assert "* unit 20 x 20 um " in out
+    found = {name: float(number) for name, number in re.findall(r"(?m)^(\w+) = (\S+)$", out)}
+    assert found["cap_err_pct"] == pytest.approx(3.01, rel=1e-4)
+
+
+TABLE_FAILURES = [
+    ("absent",          None,                                                        "no bank table at"),
+    ("not json",        '{"value_past": {"w": 20, "l": 20, "sections": [2, 2]',     "is not JSON"),
+    ("a list",          '[["value_past", 20, 20, [2, 2]]]',                          "is not an object of banks"),
+    ("empty",           "{}",                                                        "is not an object of banks"),
+    ("key missing",     '{"value_past": {"w": 20, "sections": [2, 2]}}',             "not an object of w, l and sections"),
+    ("key unknown",     '{"value_past": {"w": 20, "l": 20, "sections": [2, 2], "d": 1}}', "not an object of w, l and sections"),
+    ("width a string",  '{"value_past": {"w": "20u", "l": 20, "sections": [2, 2]}}', "not lengths in um"),
+    ("length negative", '{"value_past": {"w": 20, "l": -20, "sections": [2, 2]}}',  "not lengths in um"),
+    ("count fractional", '{"value_past": {"w": 20, "l": 20, "sections": [2, 2.5]}}', "not a list of unit counts"),
+    ("sections a number", '{"value_past": {"w": 20, "l": 20, "sections": 4}}',      "not a list of unit counts"),
+    ("cell not listed", '{"value_under": {"w": 20, "l": 20, "sections": [2, 2]}}',  "no bank definition for value_past"),
+]
+
+
+@pytest.mark.parametrize("text, message", [case[1:] for case in TABLE_FAILURES], ids=[case[0] for case in TABLE_FAILURES])
+def test_table_file_refused(header, tmp_path, capsys, text, message):
+    table = tmp_path / "table.json"
+    if text is not None:
+        table.write_text(text)
+    code, out, err = run_table(tmp_path, ["value_past"], table, header, capsys)
+    assert code == 1, out + err
+    assert err.startswith("mim: ") and message in err, err
+    assert "cap_err_pct" not in out

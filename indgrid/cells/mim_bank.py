@@ -75,28 +75,30 @@ def read_rules():
 
 
 # ----------------------------------------------------------------------------
-# Size checks
+# Kit limits
 # ----------------------------------------------------------------------------
 
 def check_unit(w, l):
-    """Refuse a unit that the kit does not allow or that misses the bank's rows."""
+    """Refuse a unit that the kit does not allow."""
     step = 2 * draw.GRID
     for name, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"unit {name} must be a number of um, not {value!r}")
+        if value < kit.rule("Mim_a"):
+            raise ValueError(f"unit {name} {value:g} um is under the kit's MIM width {kit.rule('Mim_a'):g} um")
         # The PCell centres its vias to its own grid, so an odd count of grid
         # steps leaves the top plate off centre and the bank not symmetric.
         if kit.to_dbu(value) % step or abs(kit.to_dbu(value) * kit.DBU - value) > kit.DBU / 10:
             raise ValueError(f"unit {name} {value:g} um is not a whole number of {step * kit.DBU * 1000:g} nm")
-        if value < LEAST_SIDE:
-            raise ValueError(f"unit {name} {value:g} um is under the least side {LEAST_SIDE:g} um "
-                             f"that holds mim_value with margin")
     area = w * l
+    if area < kit.rule("Mim_f"):
+        raise ValueError(f"unit area {area:g} um2 is under the kit's MIM area {kit.rule('Mim_f'):g} um2")
     if area > kit.rule("Mim_g"):
         raise ValueError(f"unit area {area:g} um2 is over the kit's MIM area {kit.rule('Mim_g'):g} um2")
 
 
 def check_sections(sections, dummies):
+    """Refuse sections that the bank cannot place: one or two even counts in a ring of dummies."""
     try:
         sections = tuple(sections)
     except TypeError:
@@ -112,8 +114,37 @@ def check_sections(sections, dummies):
     if any(count % 2 for count in sections):
         raise ValueError(f"sections {sections} have no common-centroid placement: "
                          f"units go in pairs about the centre, so every count must be even")
+
+    # The dummy columns carry Metal5 through the channels, so a bank needs a ring
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise ValueError(f"the dummy ring must be 1 or more whole units deep, not {dummies!r}")
+    return sections
+
+
+def check_plate(plate, w, l, rules):
+    """Refuse a unit whose top plate cannot take the two stubs of its column."""
+    wide = 2 * rules.stub + rules.stub_space
+    if plate.width() < wide or plate.height() < rules.stub:
+        raise ValueError(f"a {w:g} x {l:g} um unit has a {plate.width() * kit.DBU:g} x "
+                         f"{plate.height() * kit.DBU:g} um top plate, under the "
+                         f"{wide * kit.DBU:g} x {rules.stub * kit.DBU:g} um its stubs need")
+
+
+# ----------------------------------------------------------------------------
+# Bounds of the rows
+# ----------------------------------------------------------------------------
+
+def check_ring(dummies):
     if isinstance(dummies, bool) or not isinstance(dummies, int) or not 1 <= dummies <= MOST_DUMMIES:
         raise ValueError(f"the dummy ring must be 1 to {MOST_DUMMIES} whole units deep, not {dummies!r}")
+
+
+def check_rows(w, l, sections):
+    """Refuse a bank that the kit allows but that misses mim_value or mim_ratio."""
+    for name, value in (("w", w), ("l", l)):
+        if value < LEAST_SIDE:
+            raise ValueError(f"unit {name} {value:g} um is under the least side {LEAST_SIDE:g} um "
+                             f"that holds mim_value with margin")
 
     # Unequal sections
     if len(set(sections)) > 1:
@@ -124,7 +155,6 @@ def check_sections(sections, dummies):
         if rows > 2:
             raise ValueError(f"sections {sections} differ and take {rows} matched rows, but unequal "
                              f"sections hold mim_ratio with margin only in 2 rows")
-    return sections
 
 
 # ----------------------------------------------------------------------------
@@ -306,13 +336,14 @@ def check_area(w, l, sections, dummies):
 # Bank
 # ----------------------------------------------------------------------------
 
-def mim_bank(layout, name, w, l, sections=(4,), dummies=1):
-    """Draw a bank of w x l um cmim units; section i's top plates join at pin T{i+1}, all bottoms at BOT."""
+def draw_bank(layout, name, w, l, sections=(4,), dummies=1):
+    """Draw any bank that the kit allows, also one that misses the rows; pins as mim_bank."""
     check_unit(w, l)
     sections = check_sections(sections, dummies)
     check_area(w, l, sections, dummies)
     unit = kit.pcell(layout, "cmim", w=f"{w:g}u", l=f"{l:g}u")
     bank = Bank(unit, read_rules(), sections, dummies)
+    check_plate(bank.plate, w, l, bank.rules)
     top = layout.create_cell(name)
     rim = bank.rules.rim
 
@@ -355,3 +386,12 @@ def mim_bank(layout, name, w, l, sections=(4,), dummies=1):
         draw.label(top, "TopMetal1", f"T{section + 1}", min(points, key=lambda point: (point.y, point.x)))
     draw.label(top, "Metal5", "BOT", bar.center())
     return top
+
+
+def mim_bank(layout, name, w, l, sections=(4,), dummies=1):
+    """Draw a bank of w x l um cmim units; section i's top plates join at pin T{i+1}, all bottoms at BOT."""
+    check_ring(dummies)
+    check_unit(w, l)
+    sections = check_sections(sections, dummies)
+    check_rows(w, l, sections)
+    return draw_bank(layout, name, w, l, sections, dummies)

@@ -25,7 +25,7 @@ On a fresh machine two commands build and check everything.
 | `make` | Every layout in build/gds and every netlist in build/netlists, from source |
 | `make test` | The own layout checks, pytest, then `signoff run` on every configuration, whole |
 
-`make check` runs the own layout checks guard, centroid and dummies on the test cells that hold what each judges. `make pictures` redraws the pictures in doc/images from the GDS. `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It is not part of CI. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
+`make check` runs the own layout checks guard, centroid and dummies on the test cells that hold what each judges. `make pictures` redraws the pictures in doc/images from the GDS. `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It also draws rppd_array, mim_bank and fuse_link at the edges of their ranges, and sizes just past the bounds of mim_bank, and rewrites doc/prims_sweep.md. It is not part of CI. CI runs .ci/run, which installs the Python packages, runs both commands and prints signoff/pending.
 
 ## 3. Layout
 
