@@ -6,19 +6,17 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from indgrid import spice  # noqa: E402
-from indgrid.cells.mim_testcells import MIMS  # noqa: E402
+from indgrid.testcells import MIMS  # noqa: E402
 
 FREQUENCY = 1e9
 VOLTS     = 1.0
 BOTTOM    = "bot"
-NUMBER    = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[afpnumkgt])?f?")
 
 
 class BenchError(RuntimeError):
@@ -66,9 +64,11 @@ def check_capacitors(cell, body):
     for number, words in body:
         if not words[0].startswith("c"):
             continue
-        if len(words) < 4 or not NUMBER.fullmatch(words[3]):
-            shown = words[3] if len(words) > 3 else "nothing"
-            raise BenchError(f"line {number}: capacitor {words[0]} of {cell} has value {shown!r}, not a number")
+        shown = words[3] if len(words) > 3 else "nothing"
+        try:
+            spice.number(shown)
+        except spice.SpiceError:
+            raise BenchError(f"line {number}: capacitor {words[0]} of {cell} has value {shown!r}, not a number") from None
 
 
 def section_nodes(cell, given, sections):

@@ -31,14 +31,6 @@ class BenchError(RuntimeError):
 # Netlist capacitance
 # ----------------------------------------------------------------------------
 
-def value(word):
-    scales = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)f?", word.lower())
-    if not match:
-        raise BenchError(f"capacitance {word!r} is not a number")
-    return float(match[1]) * scales[match[2]]
-
-
 def net_capacitance(body):
     """Total capacitance from each net to every other net, in farads."""
     total = defaultdict(float)
@@ -47,7 +39,7 @@ def net_capacitance(body):
             continue
         if len(words) < 4:
             raise BenchError(f"line {number}: capacitor {words[0]} has no value")
-        farads = value(words[3])
+        farads = spice.number(words[3])
         if farads < 0:
             raise BenchError(f"line {number}: capacitor {words[0]} is negative")
         if words[1] == words[2]:

@@ -21,8 +21,7 @@ from indgrid import kit                                # noqa: E402
 from indgrid.cells import fuse_link as fuses           # noqa: E402
 from indgrid.cells import mim_bank as banks            # noqa: E402
 from indgrid.cells import rppd_array as arrays         # noqa: E402
-from indgrid.cells.fuse_testcells import FUSES         # noqa: E402
-from indgrid.cells.mim_testcells import MIMS           # noqa: E402
+from indgrid.testcells import FUSES, MIMS    # noqa: E402
 
 FOLDER = Path("build/prims_sweep")
 CONFIG = FOLDER / "prims_sweep.toml"

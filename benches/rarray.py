@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from indgrid import spice  # noqa: E402
-from indgrid.cells.rppd_testcells import RARRAYS  # noqa: E402
+from indgrid.testcells import RARRAYS  # noqa: E402
 
 # Every resistor carries the same current, so that its segments see the same
 # field and the model's field dependence drops out of the ratio.

@@ -127,8 +127,9 @@ The table below gives one row for each finding.
        ``tests/faults/rarray_short.patch``). pair_cap with a planted asymmetric
        collector route (fault pair_c_long,
        ``tests/faults/pair_c_long.patch``, caught by spec:pair_cap).
-     - Exists. The fault rarray_short gives 0.24 % with LVS clean in the
-       run of doc/prims.rst section 1.
+     - Exists. The fault rarray_short gives 0.245 % at worst in the fault
+       run of doc/prims.rst section 1. LVS stayed clean on the patched copy
+       in a scratch run of issue 3.
    * - 7
      - On a 1 ms ramp the full-swing trim outputs settle only when the
        supply does, 100 us after its 90 % crossing. Any fixed settling band

@@ -368,8 +368,10 @@ tests/test_rarray_bench.py with the kit model's formula, sheet resistance
 times l over w plus its width offsets plus the end resistance of both
 heads, 2639.2 Ohm, to within 0.1 %. With identical segments the ratio error
 is rounding only. A segment drawn 0.5 % short (fault rarray_short) gives
-0.24 % at rarray_r11 and 0.12 % at rarray_r12, where it sits in the
-resistor of four segments, while LVS stays clean.
+0.243 to 0.245 % over the three corners in the fault run of section 1. A
+scratch run of the patched copy in this issue gave 0.24 % at rarray_r11 and
+0.12 % at rarray_r12, where the short segment sits in the resistor of four
+segments, with DRC and LVS clean.
 
 6. mim_bank
 ===========
@@ -583,7 +585,8 @@ the process specification. The ratings are set for 11 years of operation at
 The test cell uses the narrowest link that the kit allows, which gives the
 highest current density for a given current. Its length of four squares
 keeps the intact resistance in the tens of Ohm and puts the hot spot away
-from the heads. The table below gives its figures at 15 mA.
+from the heads. The table below gives its figures at 15 mA, as fuse_link
+plans the heads at commit 6639630.
 
 .. list-table::
    :header-rows: 1

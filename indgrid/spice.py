@@ -46,6 +46,16 @@ def subcircuits(text):
     return found
 
 
+def number(word):
+    """A SPICE number with an optional scale and farad letter, such as 10f, 1.5e-15 or 2meg."""
+    scales = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
+              "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt]?)f?", word.lower())
+    if not match:
+        raise SpiceError(f"{word!r} is not a number")
+    return float(match[1]) * scales[match[2]]
+
+
 # ----------------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------------

@@ -5,11 +5,11 @@
 import klayout.db as db
 
 from indgrid import draw, kit
-from indgrid.cells.fuse_testcells import FUSES, build_fuse
+from indgrid.cells.fuse_link import fuse_link
 from indgrid.cells.guard_ring import guard_ring
 from indgrid.cells.hbt_pair import hbt_pair
-from indgrid.cells.mim_testcells import MIMS, build_mim
-from indgrid.cells.rppd_testcells import RARRAYS, build_rarray
+from indgrid.cells.mim_bank import mim_bank
+from indgrid.cells.rppd_array import rppd_array
 
 # ----------------------------------------------------------------------------
 # Pairs
@@ -52,6 +52,40 @@ def build_ring(layout, name):
 
 
 RINGS = ("ring_ptap", "ring_ntap")
+
+
+# ----------------------------------------------------------------------------
+# rppd arrays, MIM banks and the fuse link
+# ----------------------------------------------------------------------------
+
+# Each l is a whole um, so a segment 0.5 % short stays on the 5 nm grid.
+RARRAYS = {
+    "rarray_r11": dict(w=1.0, l=10.0, segments=2, ratio=(1, 1),       dummies=1),
+    "rarray_r12": dict(w=1.0, l=10.0, segments=2, ratio=(1, 2),       dummies=1),
+    "rarray_q4":  dict(w=0.5, l=4.0,  segments=2, ratio=(1, 1, 1, 1), dummies=2),
+}
+
+MIMS = {
+    "mim_u4":   dict(w=20.0, l=20.0, sections=(4,)),
+    "mim_u4u4": dict(w=20.0, l=20.0, sections=(4, 4)),
+    "mim_u2u6": dict(w=20.0, l=20.0, sections=(2, 6)),
+}
+
+FUSES = {
+    "fuse_link": dict(w=0.5, l=2.0, current_ma=15.0),
+}
+
+
+def build_rarray(layout, name):
+    return rppd_array(layout, name, **RARRAYS[name])
+
+
+def build_mim(layout, name):
+    return mim_bank(layout, name, **MIMS[name])
+
+
+def build_fuse(layout, name):
+    return fuse_link(layout, name, **FUSES[name])
 
 
 # ----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ if str(REPO) not in sys.path:
 
 from indgrid import kit                             # noqa: E402
 from indgrid.cells import fuse_link as fuses        # noqa: E402
-from indgrid.cells.fuse_testcells import FUSES, build_fuse   # noqa: E402
+from indgrid.testcells import FUSES, build_fuse   # noqa: E402
 
 SWEEP = [
     (0.5,  0.5,   0.05),

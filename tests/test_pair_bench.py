@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from indgrid import spice
 from layouts import Sketch
 
 REPO  = Path(__file__).resolve().parents[1]
@@ -132,7 +133,7 @@ def test_cell_order(kit, tmp_path, cells):
 
 
 def test_upper_case_femto():
-    assert pair.value("10F") == pytest.approx(10e-15)
+    assert spice.number("10F") == pytest.approx(10e-15)
 
 
 def test_net_name_case():

@@ -15,7 +15,7 @@ if str(REPO) not in sys.path:
 
 from indgrid import kit                              # noqa: E402
 from indgrid.cells import rppd_array as arrays       # noqa: E402
-from indgrid.cells.rppd_testcells import RARRAYS     # noqa: E402
+from indgrid.testcells import RARRAYS     # noqa: E402
 
 WIDTH      = 0.5
 LENGTH     = 1.0

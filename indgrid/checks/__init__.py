@@ -6,6 +6,8 @@
 # A check module gives check(path, ...) -> list[str] of failing places and
 # main(argv) -> exit code: 0 pass, 1 fail, 2 the check could not be run.
 
+from indgrid import gds
+
 CHECKS = {
     "guard":    "indgrid.checks.guard",
     "centroid": "indgrid.checks.centroid",
@@ -19,8 +21,6 @@ class CheckError(RuntimeError):
 
 def read(path, cell=None):
     """The layout and the cell to judge, or CheckError saying why not."""
-    from indgrid import gds
-
     try:
         return gds.read(path, cell)
     except gds.GdsError as error:
