@@ -12,10 +12,12 @@ RARRAYS  := rarray_r11 rarray_r12 rarray_q4
 MIMS     := mim_u4 mim_u4u4 mim_u2u6
 FUSES    := fuse_link
 CELLS    := $(PAIRS) $(RINGS) $(RARRAYS) $(MIMS) $(FUSES)
+BLOCKS   := rgc_tia
+BENCHES  := tia_ac_tb tia_op_tb tia_step_tb
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png)
 
-.PHONY: all gds netlists check test signoff pictures sweep clean
+.PHONY: all gds netlists check test signoff pictures sweep dc-table feed-study clean
 
 all: gds netlists
 
@@ -27,11 +29,18 @@ gds:
 	$(PYTHON) -m indgrid gds $(BUILD)/gds $(CELLS)
 
 netlists:
-	bash benches/netlist.sh $(CELLS)
+	bash benches/netlist.sh $(CELLS) $(BLOCKS) $(BENCHES)
 
 sweep: netlists
 	$(PYTHON) benches/pair_sweep.py --out doc/pair_sweep.md
 	$(PYTHON) benches/prims_sweep.py --out doc/prims_sweep.md
+
+dc-table: netlists
+	$(SIGNOFF) sim signoff/tia.toml op --schematic --samples 0
+	$(PYTHON) benches/tia_table.py --out doc/tia_dc.rst
+
+feed-study: netlists
+	$(PYTHON) benches/tia_feed.py --out doc/tia_feed.md
 
 pictures: gds
 	for cell in $(CELLS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# netlist.sh -- xschem schematics to SPICE subcircuits
+# netlist.sh -- xschem schematics to SPICE subcircuits and decks
 # ============================================================================
 
 set -euo pipefail
@@ -56,11 +56,17 @@ for cell in "$@"; do
 
     [ -f "$schematic" ] || fail "$cell: no schematic $schematic"
 
+    # A testbench (name ending in _tb) is netlisted as a deck, a cell as a subcircuit
+    case $cell in
+        *_tb) top=0 ;;
+        *)    top=1 ;;
+    esac
+
     # Keep undo in memory. Many runs started in the same second clash over
     # the undo files on disk, and some of them exit 1.
     if ! xschem -n -s -q -x -r \
             --rcfile "$schematics/xschemrc" \
-            --tcl 'set undo_type memory' \
+            --tcl "set undo_type memory; set top_is_subckt $top" \
             -o "$scratch" "$schematic" </dev/null >"$log" 2>&1; then
         cat "$log" >&2
         fail "$cell: xschem failed"
@@ -69,8 +75,12 @@ for cell in "$@"; do
     # xschem exits 0 having written no file, or having put a comment in
     # place of an instance whose symbol it could not find.
     [ -s "$raw" ] || { cat "$log" >&2; fail "$cell: xschem wrote no netlist"; }
-    grep -q "^\.subckt $cell " "$raw" || fail "$cell: no .subckt $cell line"
-    grep -q '^\.ends' "$raw"            || fail "$cell: no .ends line"
+    if [ "$top" = 1 ]; then
+        grep -q "^\.subckt $cell " "$raw" || fail "$cell: no .subckt $cell line"
+        grep -q '^\.ends' "$raw"            || fail "$cell: no .ends line"
+    else
+        grep -q '^\.end$' "$raw"           || fail "$cell: no .end line"
+    fi
     if grep -q 'IS MISSING' "$raw"; then
         grep 'IS MISSING' "$raw" >&2
         fail "$cell: symbols missing"

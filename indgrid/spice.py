@@ -93,3 +93,87 @@ def printed(output, name):
     if not math.isfinite(number):
         raise SpiceError(f"ngspice printed {name} as {matches[0]}, not a finite number")
     return number
+
+
+# ----------------------------------------------------------------------------
+# Flat instances
+# ----------------------------------------------------------------------------
+
+def _statements(text):
+    """Top-level statements of a deck in lower case, continuations joined, control blocks left out."""
+    text = re.sub(r"\n[ \t]*\+", " ", text.lower())
+    statements, depth, control = [], 0, False
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0]
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif control:
+            continue
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif depth == 0:
+            statements.append((number, words))
+    return statements
+
+
+def _instance(words, where):
+    """Nets and subcircuit name of an X line, parameters dropped."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) < 2:
+        raise SpiceError(f"{where}: {words[0]} has no nets or no subcircuit name")
+    return plain[:-1], plain[-1]
+
+
+def instances(deck, cells, model):
+    """Every instance of MODEL under the deck's top level, as (path, vector names of its nets).
+
+    A net is named as ngspice names its vector: a top-level net as it stands,
+    a net inside instance xdut as xdut.net, ground as 0.
+    """
+    found_cells = subcircuits(cells)
+    found_deck = subcircuits(deck)
+    known = {**found_cells, **found_deck, model.lower(): None}
+    globals_ = {"0"}
+    for _, words in _statements(deck) + _statements(cells):
+        if words[0] == ".global":
+            globals_.update(words[1:])
+
+    found = []
+
+    def descend(path, nets, body, depth):
+        if depth > 20:
+            raise SpiceError(f"{path}: subcircuits nest deeper than 20")
+        for number, words in body:
+            if not words[0].startswith("x"):
+                continue
+            where = f"{path or 'top'} line {number}"
+            inner, name = _instance(words, where)
+
+            # ngspice grounds a net named gnd at any level, as xschem's ground symbol names it
+            inner = ["0" if net == "gnd" else net for net in inner]
+            mapped = [nets.get(net, net if net in globals_ else f"{path}.{net}" if path else net) for net in inner]
+            child = f"{path}.{words[0]}" if path else words[0]
+            if name == model.lower():
+                found.append((child, mapped))
+                continue
+
+            # kit devices are defined in the model files, not here
+            if name not in known:
+                continue
+            ports, child_body = known[name]
+
+            # default parameters follow the ports on a .subckt line
+            ports = [port for port in ports if "=" not in port and port != "params:"]
+            if len(ports) != len(mapped):
+                raise SpiceError(f"{where}: {words[0]} gives {len(mapped)} nets to {name} of {len(ports)} ports")
+            descend(child, dict(zip(ports, mapped)), child_body, depth + 1)
+
+    descend("", {}, _statements(deck), 0)
+    return found

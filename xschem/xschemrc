@@ -7,6 +7,9 @@
 set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
+# Own symbols, for the testbenches
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+
 # Netlist options
 set top_is_subckt 1
 set spiceprefix   1

@@ -1,0 +1,156 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -600 0 0 1 {name=p1 sim_pinnumber=1 lab=IN}
+C {devices/iopin.sym} -600 100 0 1 {name=p2 sim_pinnumber=2 lab=OUT}
+C {devices/iopin.sym} -600 200 0 1 {name=p3 sim_pinnumber=3 lab=VCC}
+C {devices/iopin.sym} -600 300 0 1 {name=p4 sim_pinnumber=4 lab=VSS}
+T {input stage and local loop} -100 -150 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=C2}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=C2}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=l15 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l16 sig_type=std_logic lab=B1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=0.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l18 sig_type=std_logic lab=D}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {follower and gain stage} -100 250 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l21 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l22 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l23 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l25 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l26 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l29 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l30 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l31 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RC3 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 370 0 0 {name=l33 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1000 430 0 0 {name=l34 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=RF w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 370 0 0 {name=l35 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1100 430 0 0 {name=l36 sig_type=std_logic lab=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CF model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l37 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l38 sig_type=std_logic lab=X}
+T {bias: Vbe over RR, mirrors and cascode stack} -100 650 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l39 sig_type=std_logic lab=CA1}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l40 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 800 0 0 {name=QAD model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l43 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l44 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l45 sig_type=std_logic lab=CA1}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RR w=0.5e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 770 0 0 {name=l47 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 400 830 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l49 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l50 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l51 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l53 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l54 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l55 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 820 800 0 1 {name=l56 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MPA model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l57 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l58 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l59 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l60 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=0.3e-6 l=20e-6 ng=1 m=1}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l61 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l63 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l64 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPB model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l65 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l66 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l67 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l68 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/npn13G2.sym} 200 1100 0 0 {name=QNB model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l69 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l70 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 1100 0 0 {name=Q4S model=npn13G2 spiceprefix=X Nx=6}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l73 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l74 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1100 0 0 {name=MPC model=sg13_hv_pmos spiceprefix=X w=10e-6 l=0.5e-6 ng=1 m=1}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l77 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l78 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l79 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l80 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/npn13G2.sym} 800 1100 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l81 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l82 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l83 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1000 1100 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 1070 0 1 {name=l85 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l86 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1020 1130 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 1100 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {X feed, mirrored from the bias reference} -100 1250 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MPX model=sg13_hv_pmos spiceprefix=X w=25e-6 l=0.5e-6 ng=10 m=1}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l89 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l90 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l91 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l92 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MPXD model=sg13_hv_pmos spiceprefix=X w=2.5e-6 l=0.5e-6 ng=1 m=1}
+C {devices/lab_pin.sym} 220 1430 0 1 {name=l93 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 180 1400 0 0 {name=l94 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 220 1370 0 1 {name=l95 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 220 1400 0 1 {name=l96 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=CPX model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1370 0 0 {name=l97 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 400 1430 0 0 {name=l98 sig_type=std_logic lab=PX}
+C {sg13g2_pr/npn13G2.sym} 600 1400 0 0 {name=QXM model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 1370 0 1 {name=l99 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l100 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1400 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 800 1400 0 0 {name=QXD model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=l103 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l104 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1400 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MPXR model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
+C {devices/lab_pin.sym} 1020 1430 0 1 {name=l107 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 980 1400 0 0 {name=l108 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1020 1370 0 1 {name=l109 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1020 1400 0 1 {name=l110 sig_type=std_logic lab=VCC}
