@@ -20,6 +20,11 @@ REPO    = Path(__file__).resolve().parents[1]
 BENCH   = REPO / "benches" / "tia_ac.py"
 CONTROL = REPO / "benches" / "tia_ac.ctl"
 CASES   = Path(__file__).resolve().parent / "cases" / "tia_ac"
+
+
+def case(name):
+    """A case file by its logical name; raw and log cases are kept with a .txt suffix, which git does not ignore."""
+    return CASES / (name + ".txt" if name.endswith((".raw", ".log")) else name)
 MODELS  = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 spec = importlib.util.spec_from_file_location("tia_ac_bench", BENCH)
@@ -149,7 +154,7 @@ def generated():
 
 def test_cases_match_generator():
     for name, text in generated().items():
-        assert (CASES / name).read_text() == text, \
+        assert case(name).read_text() == text, \
             f"{name} differs from its generator; run PYTHONPATH=. python3 tests/test_tia_ac.py"
 
 
@@ -343,7 +348,7 @@ def test_vce_mistakes(npn_op):
 # ----------------------------------------------------------------------------
 
 def case_ac(name):
-    return tia_ac.ac_sweep(raw.read(CASES / name))
+    return tia_ac.ac_sweep(raw.read(case(name)))
 
 
 def test_bandwidth_just_past_3_db():
@@ -382,20 +387,20 @@ def test_group_delay_span_in_either_order(name):
 
 
 def test_noise_flat():
-    found, density = tia_ac.noise_sweep(raw.read(CASES / "noise_flat.raw"))
+    found, density = tia_ac.noise_sweep(raw.read(case("noise_flat.raw")))
     assert tia_ac.in_avg_pa(found, density) == pytest.approx(10.0, rel=1e-12)
 
 
 def test_noise_cut_at_15_ghz():
     # Squared density 100 pA^2/Hz to 10 GHz, then linear to 900 at 20 GHz, so 500 at 15 GHz.
-    found, density = tia_ac.noise_sweep(raw.read(CASES / "noise_clipped.raw"))
+    found, density = tia_ac.noise_sweep(raw.read(case("noise_clipped.raw")))
     area = 100 * (10e9 - 1e7) + (100 + 500) / 2 * 5e9
     assert tia_ac.in_avg_pa(found, density) == pytest.approx(math.sqrt(area / (15e9 - 1e7)), rel=1e-12)
 
 
 @pytest.mark.parametrize("name", ["op_high_first.raw", "op_high_last.raw"])
 def test_vce_greatest_in_either_order(name):
-    op = raw.read(CASES / name)
+    op = raw.read(case(name))
     deck, cells = (CASES / "bench.spice").read_text(), (CASES / "npn_pair.spice").read_text()
     assert tia_ac.vce_max_v(op, deck, cells) == pytest.approx(1.3, abs=1e-12)
 
@@ -445,10 +450,10 @@ GOOD_FIGURES = {
 
 def folder_of(tmp_path, **replaced):
     """A run folder of the good files, with files replaced by cases or left out (None)."""
-    for name, case in GOOD.items():
-        case = replaced.get(name.replace(".", "_"), case)
-        if case is not None:
-            shutil.copy(CASES / case, tmp_path / name)
+    for name, stored in GOOD.items():
+        stored = replaced.get(name.replace(".", "_"), stored)
+        if stored is not None:
+            shutil.copy(case(stored), tmp_path / name)
     return tmp_path
 
 
@@ -526,4 +531,4 @@ def test_whole_post(npn_pair, npn_op):
 
 if __name__ == "__main__":
     for name, text in generated().items():
-        (CASES / name).write_text(text)
+        case(name).write_text(text)

@@ -14,6 +14,11 @@ from indgrid import spice
 
 REPO    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases" / "tia_op"
+
+
+def case(name):
+    """A case file by its logical name; raw and log cases are kept with a .txt suffix, which git does not ignore."""
+    return CASES / (name + ".txt" if name.endswith((".raw", ".log")) else name)
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 
 
@@ -59,7 +64,7 @@ def op_folder(tmp_path, raw="op_order_a.raw", cells="op_cells.spice"):
     shutil.copy(CASES / "op_run.sp", tmp_path / "run.sp")
     shutil.copy(CASES / cells, tmp_path / "cells.spice")
     if raw:
-        shutil.copy(CASES / raw, tmp_path / "tia_op.raw")
+        shutil.copy(case(raw), tmp_path / "tia_op.raw")
     return tmp_path
 
 
@@ -156,7 +161,7 @@ def test_op_two_points(tmp_path, capsys):
 
 def step_folder(tmp_path, raw):
     if raw:
-        shutil.copy(CASES / raw, tmp_path / "tia_step.raw")
+        shutil.copy(case(raw), tmp_path / "tia_step.raw")
     return tmp_path
 
 
@@ -243,6 +248,8 @@ def test_step_single_pole(tmp_path, capsys):
 def table_folder(tmp_path):
     folder = tmp_path / "op"
     shutil.copytree(CASES / "table", folder)
+    for stored in folder.glob("*/*.log.txt"):
+        stored.rename(stored.with_suffix(""))
     return folder
 
 
