@@ -30,7 +30,7 @@ CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COMMAND = "python3 benches/tia_feed.py"
 
 # Instances of the product's feed of X, and the resistor that replaces them
-MOS_FEED = ("XMPX", "XMPXD", "XCPX", "XQXM", "XQXD", "XMPXR")
+MOS_FEED = ("XMPX", "XMPXD", "XCPX", "XQXM", "XRXM", "XQXD", "XRXD", "XMPXR")
 RC1_NAME = "XRC1"
 RC1_LINE = "XRC1 VCC X VSS rppd w=2e-6 l={length}e-6 m=1 b=0"
 
@@ -260,6 +260,11 @@ def bench_figures(folders, corner):
         except TableError as error:
             raise StudyError(str(error)) from None
     found["op"]["i_rf_ua"] = rf_current(folders["op"], corner)
+
+    # Q3 may be drawn as several instances Q3_1, Q3_2 and so on
+    parts = [value for name, value in found["op"].items() if re.fullmatch(r"ic_q3(_\d+)?_ua", name)]
+    if parts:
+        found["op"]["ic_q3_ua"] = sum(parts)
 
     log = folders["xcap"] / corner / "command.log"
     if not log.is_file():

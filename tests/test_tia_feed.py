@@ -74,7 +74,7 @@ def test_variant_fails_without_each_line(name):
 
 
 def test_variant_fails_on_a_repeated_line():
-    text = after(CORE, "XQXD XREF XREF VSS VSS npn13G2 Nx=1", "XQXD XREF XREF VSS VSS npn13G2 Nx=1")
+    text = after(CORE, "XQXD XREF XREF EXD VSS npn13G2 Nx=1", "XQXD XREF XREF EXD VSS npn13G2 Nx=1")
     with pytest.raises(StudyError, match="XQXD twice"):
         tia_feed.variant(text, 10.0)
 

@@ -30,127 +30,174 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l15 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l16 sig_type=std_logic lab=B1}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=0.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l18 sig_type=std_logic lab=D}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CD model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {follower and gain stage} -100 250 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l21 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l22 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l23 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l25 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l26 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l29 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l30 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l31 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=RC3 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=l33 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=l34 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=RF w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1100 370 0 0 {name=l35 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l36 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CF model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l37 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l38 sig_type=std_logic lab=X}
+T {follower and gain stage, Q3 as eight single-emitter devices} -100 250 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l23 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q3_1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l25 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 220 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=Q3_2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l29 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l30 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=Q3_3 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l33 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l34 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 400 0 0 {name=Q3_4 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 520 370 0 1 {name=l37 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 520 430 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Q3_5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l41 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=Q3_6 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l45 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l46 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q3_7 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l49 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l50 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 400 0 0 {name=Q3_8 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l53 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l54 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1100 400 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l57 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l58 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=l59 sig_type=std_logic lab=C3}
+C {devices/lab_pin.sym} 1120 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RC3 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l61 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l62 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 370 0 0 {name=l63 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1400 430 0 0 {name=l64 sig_type=std_logic lab=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=X}
 T {bias: Vbe over RR, mirrors and cascode stack} -100 650 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l39 sig_type=std_logic lab=CA1}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l40 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l67 sig_type=std_logic lab=CA1}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l68 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 200 800 0 0 {name=QAD model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l43 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l44 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l45 sig_type=std_logic lab=CA1}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l71 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l72 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l73 sig_type=std_logic lab=CA1}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RR w=0.5e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l47 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 770 0 0 {name=l75 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 400 830 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l49 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l50 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l51 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l53 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l54 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l55 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l56 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MPA model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l57 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l58 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l59 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l60 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l77 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l78 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l79 sig_type=std_logic lab=NA}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=MPD model=sg13_hv_pmos spiceprefix=X w=40e-6 l=1e-6 ng=4 m=1}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l81 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l82 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l83 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 820 800 0 1 {name=l84 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=MPA model=sg13_hv_pmos spiceprefix=X w=40e-6 l=1e-6 ng=4 m=1}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l85 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l86 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l87 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l88 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=0.3e-6 l=20e-6 ng=1 m=1}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l61 sig_type=std_logic lab=CA}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l63 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l64 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPB model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l65 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l66 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l67 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l68 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l89 sig_type=std_logic lab=CA}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l91 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l92 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPB model=sg13_hv_pmos spiceprefix=X w=40e-6 l=1e-6 ng=4 m=1}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l93 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l94 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l95 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l96 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/npn13G2.sym} 200 1100 0 0 {name=QNB model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 220 1070 0 1 {name=l69 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l70 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 220 1130 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 1100 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l97 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l98 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=l99 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RNB w=1e-6 l=8.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l101 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 400 1100 0 0 {name=Q4S model=npn13G2 spiceprefix=X Nx=6}
-C {devices/lab_pin.sym} 420 1070 0 1 {name=l73 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l74 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 1100 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1100 0 0 {name=MPC model=sg13_hv_pmos spiceprefix=X w=10e-6 l=0.5e-6 ng=1 m=1}
-C {devices/lab_pin.sym} 620 1130 0 1 {name=l77 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l78 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l79 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 620 1100 0 1 {name=l80 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/npn13G2.sym} 800 1100 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 1070 0 1 {name=l81 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l82 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 820 1130 0 1 {name=l83 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 820 1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1000 1100 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 1070 0 1 {name=l85 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 980 1100 0 0 {name=l86 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 1020 1130 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 1100 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {X feed, mirrored from the bias reference} -100 1250 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MPX model=sg13_hv_pmos spiceprefix=X w=25e-6 l=0.5e-6 ng=10 m=1}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l89 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l90 sig_type=std_logic lab=PX}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l91 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l92 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MPXD model=sg13_hv_pmos spiceprefix=X w=2.5e-6 l=0.5e-6 ng=1 m=1}
-C {devices/lab_pin.sym} 220 1430 0 1 {name=l93 sig_type=std_logic lab=PX}
-C {devices/lab_pin.sym} 180 1400 0 0 {name=l94 sig_type=std_logic lab=PX}
-C {devices/lab_pin.sym} 220 1370 0 1 {name=l95 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 220 1400 0 1 {name=l96 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=CPX model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l97 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l98 sig_type=std_logic lab=PX}
-C {sg13g2_pr/npn13G2.sym} 600 1400 0 0 {name=QXM model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 1370 0 1 {name=l99 sig_type=std_logic lab=PX}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l100 sig_type=std_logic lab=XREF}
-C {devices/lab_pin.sym} 620 1430 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 1400 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 1400 0 0 {name=QXD model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 1370 0 1 {name=l103 sig_type=std_logic lab=XREF}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l104 sig_type=std_logic lab=XREF}
-C {devices/lab_pin.sym} 820 1430 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1400 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1400 0 0 {name=MPXR model=sg13_hv_pmos spiceprefix=X w=20e-6 l=0.5e-6 ng=2 m=1}
-C {devices/lab_pin.sym} 1020 1430 0 1 {name=l107 sig_type=std_logic lab=XREF}
-C {devices/lab_pin.sym} 980 1400 0 0 {name=l108 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1020 1370 0 1 {name=l109 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1020 1400 0 1 {name=l110 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l103 sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l104 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l105 sig_type=std_logic lab=E4S}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=R4S w=2e-6 l=4.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l107 sig_type=std_logic lab=E4S}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1100 0 0 {name=MPC model=sg13_hv_pmos spiceprefix=X w=20e-6 l=1e-6 ng=2 m=1}
+C {devices/lab_pin.sym} 720 1130 0 1 {name=l109 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 680 1100 0 0 {name=l110 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 720 1070 0 1 {name=l111 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 720 1100 0 1 {name=l112 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/npn13G2.sym} 900 1100 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l113 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=l114 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 920 1130 0 1 {name=l115 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 920 1100 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1100 1100 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1120 1070 0 1 {name=l117 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1080 1100 0 0 {name=l118 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1120 1130 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1100 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {X feed, mirrored from the bias reference} -100 1350 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MPX model=sg13_hv_pmos spiceprefix=X w=35e-6 l=0.7e-6 ng=14 m=1}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l121 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l123 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1500 0 0 {name=MPXD model=sg13_hv_pmos spiceprefix=X w=2.5e-6 l=0.7e-6 ng=1 m=1}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l125 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l126 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 220 1470 0 1 {name=l127 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 220 1500 0 1 {name=l128 sig_type=std_logic lab=VCC}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CPX model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l129 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l130 sig_type=std_logic lab=PX}
+C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QXM model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 1470 0 1 {name=l131 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l132 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l133 sig_type=std_logic lab=EXM}
+C {devices/lab_pin.sym} 620 1500 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 700 1600 0 0 {name=RXM w=1e-6 l=18.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 1570 0 0 {name=l135 sig_type=std_logic lab=EXM}
+C {devices/lab_pin.sym} 700 1630 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 1500 0 0 {name=QXD model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 1470 0 1 {name=l137 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l138 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l139 sig_type=std_logic lab=EXD}
+C {devices/lab_pin.sym} 920 1500 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=RXD w=1e-6 l=12.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l141 sig_type=std_logic lab=EXD}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPXR model=sg13_hv_pmos spiceprefix=X w=40e-6 l=1e-6 ng=4 m=1}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l143 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l144 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l145 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l146 sig_type=std_logic lab=VCC}

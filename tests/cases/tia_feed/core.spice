@@ -12,8 +12,10 @@ XMPX X PX VCC VCC sg13_hv_pmos w=25e-6 l=0.5e-6
 + ng=10 m=1
 XMPXD PX PX VCC VCC sg13_hv_pmos w=2.5e-6 l=0.5e-6 ng=1 m=1
 XCPX VCC PX cap_cmim w=30e-6 l=30e-6 m=1
-XQXM PX XREF VSS VSS npn13G2 Nx=1
-XQXD XREF XREF VSS VSS npn13G2 Nx=1
+XQXM PX XREF EXM VSS npn13G2 Nx=1
+XRXM EXM VSS VSS rppd w=1e-6 l=18.3e-6 m=1 b=0
+XQXD XREF XREF EXD VSS npn13G2 Nx=1
+XRXD EXD VSS VSS rppd w=1e-6 l=12.4e-6 m=1 b=0
 XMPXR XREF PG VCC VCC sg13_hv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
 .ends
 
