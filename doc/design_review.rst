@@ -15,7 +15,9 @@ ran the generators at sizes beyond the test cells and planted layout
 mutations, and by the sweeps and reasoning of that work. Rows 21 to 27 were
 found while rppd_array, mim_bank, fuse_link and the centroid and dummies
 checks were built in issue 3, by trial sign-off runs, size sweeps and
-reading the kit's rules. Each row gives the
+reading the kit's rules. Rows 28 to 33 were found while the schematic of
+``rgc_tia`` was designed in issue 4, by scratch ngspice runs at the five
+corners and a design study of the group delay. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -28,8 +30,9 @@ severities of cases 11 to 27 were set here from the cases.
 ``guard_ring``, ``hbt_pair``, ``rppd_array``, ``mim_bank`` and
 ``fuse_link``, the own wire resistance extraction ``indgrid.extract``,
 their test cells, the pair, rarray and mim benches and the own guard,
-centroid and dummies checks. The TIA core ``rgc_tia`` is the work of issues 4 and 5, and the
-fuse read path ``fuse_read`` that of issue 10.
+centroid and dummies checks, and the schematic of the TIA core
+``rgc_tia`` with its ac, op and step benches. The layout of ``rgc_tia`` is
+the work of issue 5, and the fuse read path ``fuse_read`` that of issue 10.
 
 1.4 Row 17 changes the plan. Section 3.2 of the architecture draws two
 units a half as one ABBA row. ``hbt_pair`` now draws them as an AB over BA
@@ -69,7 +72,9 @@ The table below gives one row for each finding.
        current and Vce at all five corners.
      - The DC table in the TIA datasheet, from an op bench at five corners
        that prints the Rf current. The vce and power rows.
-     - Not built yet (``rgc_tia``).
+     - Exists on the schematic (``rgc_tia``, issue 4). The DC table is
+       ``doc/tia_dc.rst``, and the stretch row rf_current reads -11.6 to
+       15.0 uA in ``signoff run signoff/tia.toml`` at commit c9732f7.
    * - 2
      - At fast_hot (2.625 V, 85 C, rppd 10 % low) every branch fed by a
        resistor from the supply rises together. The core then draws 11.1 to
@@ -79,7 +84,9 @@ The table below gives one row for each finding.
        through common-centroid HBT mirrors. Power is budgeted at fast_hot
        from the DC solution, at 9.5 mW or less. fast_hot is a spec corner.
      - The power row at fast_hot, and power_mc.
-     - Not built yet (``rgc_tia``).
+     - Exists on the schematic (``rgc_tia``, issue 4). power reads
+       8.55 mW at fast_hot in ``signoff run signoff/tia.toml`` at commit c9732f7. The
+       mirrors are not yet drawn as common-centroid pairs (issue 5).
    * - 3
      - A switch that shorts a segment of Rf must be 125 to 540 um wide.
        That puts 0.3 to 1.7 pF on OUT or X, and a rough loop model falls
@@ -102,7 +109,10 @@ The table below gives one row for each finding.
        simulation at tt gave 0.14 dB of peaking, 39.6 GHz and 17.5 pA/rtHz.
      - The peaking and peaking_mc rows at every corner (fast_cold is the
        worst). The noise rows. A transient step bench in the datasheet.
-     - Not built yet (``rgc_tia``).
+     - Exists on the schematic (``rgc_tia``, issue 4). RD and CD are 4 by
+       4 um of rppd and 16 by 16 um of MIM. peaking reads 0.16 dB and
+       noise 19.84 pA/rtHz at worst in ``signoff run signoff/tia.toml`` at commit c9732f7.
+       The step bench is in ``doc/tia.rst`` section 7.
    * - 5
      - The lowest-Rf code at fast_cold gives 49.5 to 50.1 dBOhm. A 1.5 dB
        trim span also cannot cover the 1.74 dB spread of the rppd corners,
@@ -149,7 +159,8 @@ The table below gives one row for each finding.
      - The wording is now the square root of the integral divided by the
        span, as in the specification.
      - The noise measure, checked against 4kT/R and a flat density by hand.
-     - Not built yet (``rgc_tia``).
+     - Exists (``benches/tia_ac.py``, ``tests/test_tia_ac.py``), compared
+       with 4kT/R of a lone resistor within 1e-4 and with a flat density.
    * - 9
      - In the resistor-fed network, Q4 reaches a Vce of 1.63 V at tt with
        no collector resistor, and Q3C reaches 1.51 to 1.58 V at slow_cold.
@@ -157,7 +168,10 @@ The table below gives one row for each finding.
      - medium
      - The DC table lists every npn13G2's Vce. Q4 gets a collector resistor.
      - The vce row at every corner.
-     - Not built yet (``rgc_tia``).
+     - Exists on the schematic (``rgc_tia``, issue 4). The vce row reads
+       1.04 V at worst (fast_hot) in ``signoff run signoff/tia.toml`` at commit c9732f7.
+       Q4's collector sits at OUT (row 28), which keeps its Vce at 0.76 to
+       0.90 V without a collector resistor.
    * - 10
      - CI holds about 100 TIA runs, some hundreds of fuse transients, the
        primitive benches and the faults on two cores. With no time per run
@@ -196,8 +210,10 @@ The table below gives one row for each finding.
        at tt.
      - The five-corner DC table with the Rf current and both feeds, the
        power row at fast_hot, the noise and bw rows at slow_cold.
-     - Not built yet (``rgc_tia``). The rule is recorded in the pending
-       row part:block:rgc_tia.
+     - Exists on the schematic (``rgc_tia``, issue 4). The MOS feed is
+       kept (``doc/tia.rst`` section 6). Rf carries -11.6 to 15.0 uA at
+       the corners, and the rppd feed 195 uA at slow_cold. The pending row
+       part:block:rgc_tia stays until the layout is signed off.
    * - 13
      - Routes mirrored with the same layers fail a pair. In ABBA, the
        mirror about the centre maps A onto A, so B is never reached. In
@@ -240,7 +256,9 @@ The table below gives one row for each finding.
        feed gives 3.2 to 4.4 pA/rtHz and about 2 fF.
      - The five-corner comparison of both feeds in the TIA datasheet, and
        the noise and bw rows.
-     - Not built yet (``rgc_tia``).
+     - Exists on the schematic (``rgc_tia``, issue 4). The comparison is
+       ``doc/tia_feed.md``. The product's MOS feed is 35 um by 0.7 um and
+       puts 14 to 21 fF on X, the rppd feed 1.3 fF.
    * - 16
      - The plan's hand DC figures disagreed with the kit's models. X sits
        at 1.75 to 1.81 V at slow_cold, Q2 runs at 1.41 and 0.65 times its
@@ -252,7 +270,9 @@ The table below gives one row for each finding.
        at fast_hot (0.65 to 0.95 kOhm at 0.3 mA), and budgets the resistor
        feed with Q3 at 0.35 times for bandwidth and 1.79 times for power.
      - The five-corner DC table, and the vce and power rows.
-     - Not built yet (``rgc_tia``).
+     - Exists on the schematic (``rgc_tia``, issue 4). The DC table is
+       ``doc/tia_dc.rst``. Q4's collector sits at OUT instead of on a
+       resistor, for the reason of row 28, and its Vce is 0.76 to 0.90 V.
    * - 17
      - A one-row ABBA pair drew more capacitance imbalance the larger its
        Nx: 0.91 % at Nx 1 and 2.23 % at Nx 10, over the 2 % of pair_cap from
@@ -398,3 +418,71 @@ The table below gives one row for each finding.
        size of their sweep, and the generator refuses a bank with no ring.
      - ``tests/test_mim_bank.py``.
      - Exists.
+   * - 28
+     - The kit's npn13G2 heats itself, with a time constant of about 5 to
+       11 ns. Q3's power follows the output current, and its Vbe shift is
+       an offset inside the main loop. With Q3 as one device of Nx 2 this
+       gave about 40 ps of group-delay variation near 30 MHz at tt.
+     - high: gd failed at every corner
+     - Q4's collector moves to OUT, so that Q4's power moves against Q3's
+       and its Vbe shift cancels Q3's. Q3 is drawn as eight devices of
+       Nx 1, so that both share the time constant of Nx 1, and Q4's
+       current is set to balance them.
+     - The gd and gd_mc rows.
+     - Exists on the schematic (issue 4). gd reads 5.57 ps and gd_mc
+       4.41 ps at worst in ``signoff run signoff/tia.toml`` at commit
+       c9732f7. The model has no thermal coupling between devices, so the
+       layout must be checked again.
+   * - 29
+     - The hv PMOS carries about 10 uA per um at the overdrive that
+       slow_cold leaves, so a feed of X in saturation there needs 60 um or
+       more, and a short feed works near the edge of saturation. Its
+       current then moves with the supply and its mirror ratio with
+       mismatch.
+     - medium: the Rf current rule of row 1 failed at fast_cold and
+       slow_cold with a 0.5 um feed (-34 and 24 uA)
+     - MPX is 35 um by 0.7 um, the reference mirror runs at 1 um length,
+       and QXD and QXM carry emitter resistors.
+     - The stretch row rf_current at every corner.
+     - Exists on the schematic (issue 4), -11.6 to 15.0 uA at the corners.
+       Over mismatch the spread is -34 to 28 uA in scratch runs, not
+       measured by the run.
+   * - 30
+     - A servo that holds the DC current of Rf at zero also removes the
+       photocurrent below its unity-gain frequency. In a scratch run of
+       this design a servo at about 350 kHz added 560 ps of group delay at
+       10 MHz. Below 1 ps it would need a unity-gain frequency under about
+       600 Hz.
+     - high, had it been built
+     - None. The feed follows Q1 by construction (row 29), with no loop
+       that sees the signal.
+     - None.
+     - Not built, by choice.
+   * - 31
+     - The main loop gain is the drop across RC3 over kT/q, about 30,
+       pinned like the local loop's. With the 50 fF load the two poles of
+       the main loop gave 8 to 9 dB of peaking at tt.
+     - high: peaking failed
+     - Cf of 4.5 by 4.5 um of MIM across Rf.
+     - The peaking and bw rows.
+     - Exists on the schematic (issue 4). peaking reads 0.16 dB at worst.
+   * - 32
+     - Q3's current follows the supply and the rppd corner through RC3,
+       from 0.55 to 1.50 times its tt value. bw falls to 16.76 GHz at
+       slow_hot.
+     - medium: the 20 GHz aim of issue 4 is missed at the two slow
+       corners, the row is met
+     - None yet. A lower RC3 gives 17.4 GHz and 9.24 mW at fast_hot in a
+       scratch run, too close to the 9.5 mW budget.
+     - The bw row.
+     - Open as an aim, listed in ``doc/tia.rst`` section 10.
+   * - 33
+     - Extra capacitance breaks the core. In scratch runs 10 fF more at X
+       gave 8.8 ps and 15.5 GHz at slow_hot, and 40 fF more at OUT gave
+       13.4 ps and 14.1 GHz. The plan's trim switches put 31 to 82 fF on X
+       or OUT.
+     - high for issue 5 and the trim
+     - None yet. The layout must keep X, IN and OUT short, and the trim
+       needs a new gain plan.
+     - The rows on the extracted netlist (issue 5) and the codes rows.
+     - Not built yet (``rgc_tia`` layout, trim).
