@@ -13,7 +13,7 @@ from indgrid import spice  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 FOLDER  = Path("build/signoff/tia.sim.op/spec/op")
-SIM     = "signoff sim signoff/tia.toml op --schematic"
+SIM     = "signoff sim signoff/tia.toml op --schematic --samples 0"
 FIGURE  = re.compile(r"(\w+) = (\S+)")
 
 DEVICE_ROWS = (("ic",  "ua", "Ic, uA",  1),

@@ -19,14 +19,19 @@ class SpiceError(RuntimeError):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def subcircuits(text):
-    """Each subcircuit's ports and body lines, with continuation lines joined and names in lower case."""
+def _lines(text):
+    """Line numbers and words of every statement, continuations joined, comments left out, in lower case."""
     text = re.sub(r"\n[ \t]*\+", " ", text.lower())
-    found, current = {}, None
     for number, line in enumerate(text.split("\n"), 1):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+        if words and not words[0].startswith("*"):
+            yield number, words
+
+
+def subcircuits(text):
+    """Each subcircuit's ports and body lines, with continuation lines joined and names in lower case."""
+    found, current = {}, None
+    for number, words in _lines(text):
         keyword = words[0]
         if keyword == ".subckt":
             if current or len(words) < 2:
@@ -101,12 +106,8 @@ def printed(output, name):
 
 def _statements(text):
     """Top-level statements of a deck in lower case, continuations joined, control blocks left out."""
-    text = re.sub(r"\n[ \t]*\+", " ", text.lower())
     statements, depth, control = [], 0, False
-    for number, line in enumerate(text.split("\n"), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for number, words in _lines(text):
         keyword = words[0]
         if keyword == ".control":
             control = True

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import cmath
-import importlib.util
 import math
 import os
 import re
@@ -15,21 +14,15 @@ from pathlib import Path
 import pytest
 
 from indgrid import raw, spice
+from scripts import load, stored
 
 REPO    = Path(__file__).resolve().parents[1]
 BENCH   = REPO / "benches" / "tia_ac.py"
 CONTROL = REPO / "benches" / "tia_ac.ctl"
 CASES   = Path(__file__).resolve().parent / "cases" / "tia_ac"
-
-
-def case(name):
-    """A case file by its logical name; raw and log cases are kept with a .txt suffix, which git does not ignore."""
-    return CASES / (name + ".txt" if name.endswith((".raw", ".log")) else name)
 MODELS  = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
-spec = importlib.util.spec_from_file_location("tia_ac_bench", BENCH)
-tia_ac = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tia_ac)
+tia_ac = load("tia_ac")
 
 FIGURES = ["zt_dbohm", "bw_ghz", "peaking_db", "gd_var_ps", "in_avg_pa", "power_mw", "vce_max_v"]
 
@@ -85,7 +78,7 @@ def raw_text(plotname, names, points, complex_values):
     return "\n".join(lines) + "\n"
 
 
-def ac_case(frequencies, levels, delays=None):
+def ac_stored_case(frequencies, levels, delays=None):
     """v(out) at each frequency from its level in dB and, optionally, a delay in ps over each interval."""
     phases = [0.0]
     for index in range(len(frequencies) - 1):
@@ -96,12 +89,12 @@ def ac_case(frequencies, levels, delays=None):
     return raw_text("AC Analysis", ["frequency", "v(out)"], points, True)
 
 
-def noise_case(frequencies, densities_pa):
+def noise_stored_case(frequencies, densities_pa):
     points = [[frequency, density * 1e-12] for frequency, density in zip(frequencies, densities_pa)]
     return raw_text("Noise Spectral Density Curves", ["frequency", "inoise_spectrum"], points, False)
 
 
-def op_case(voltages, supply_current=-2.4e-3):
+def op_stored_case(voltages, supply_current=-2.4e-3):
     names = ["v(vcc)"] + [f"v({net})" for net in voltages]
     values = [VDD] + list(voltages.values())
     if supply_current is not None:
@@ -124,25 +117,25 @@ HIGH_LAST  = {"xdut.c1": 0.9, "xdut.b1": 0.8, "xdut.c2": 1.9, "xdut.xs.b": 0.95,
 def generated():
     """Every raw case file of tests/cases/tia_ac, by name."""
     cases = {
-        "ac_drop_past.raw":        ac_case(DROP, [60, 60, 59, 56.99, 58, 58]),
-        "ac_drop_short.raw":       ac_case(DROP, [60, 60, 59, 57.01, 58, 58]),
-        "ac_fall_rise_fall.raw":   ac_case([1e7, 1 * GHZ, 5 * GHZ, 10 * GHZ, 20 * GHZ, 50 * GHZ, 100 * GHZ],
+        "ac_drop_past.raw":        ac_stored_case(DROP, [60, 60, 59, 56.99, 58, 58]),
+        "ac_drop_short.raw":       ac_stored_case(DROP, [60, 60, 59, 57.01, 58, 58]),
+        "ac_fall_rise_fall.raw":   ac_stored_case([1e7, 1 * GHZ, 5 * GHZ, 10 * GHZ, 20 * GHZ, 50 * GHZ, 100 * GHZ],
                                            [60, 60, 56.5, 59, 56, 50, 40]),
-        "ac_peaks_high_first.raw": ac_case(PEAKS, [60, 61, 60, 60.5, 55, 45, 70]),
-        "ac_peaks_high_last.raw":  ac_case(PEAKS, [60, 60.5, 60, 61, 55, 45, 70]),
-        "ac_delay_falling.raw":    ac_case(DELAY, FLAT_DB, [20, 15, 5, 2, 2]),
-        "ac_delay_rising.raw":     ac_case(DELAY, FLAT_DB, [5, 15, 20, 2, 2]),
-        "ac_coarse_phase.raw":     ac_case(DELAY, FLAT_DB, [10, 10, 30, 2, 2]),
-        "ac_start_late.raw":       ac_case([1.002e7] + DELAY[1:], FLAT_DB),
-        "ac_stop_short.raw":       ac_case(DELAY[:5], FLAT_DB[:5]),
-        "noise_flat.raw":          noise_case([1e7, 1 * GHZ, 10 * GHZ, 15 * GHZ], [10, 10, 10, 10]),
-        "noise_clipped.raw":       noise_case([1e7, 10 * GHZ, 20 * GHZ], [10, 10, 30]),
-        "noise_short.raw":         noise_case([1e7, 1 * GHZ, 10 * GHZ, 14.79 * GHZ], [10, 10, 10, 10]),
-        "noise_negative.raw":      noise_case([1e7, 1 * GHZ, 10 * GHZ, 15 * GHZ], [10, -10, 10, 10]),
-        "op_high_first.raw":       op_case(HIGH_FIRST),
-        "op_high_last.raw":        op_case(HIGH_LAST),
-        "op_no_base.raw":          op_case({net: volts for net, volts in HIGH_FIRST.items() if net != "xdut.xs.b"}),
-        "op_no_supply.raw":        op_case(HIGH_FIRST, supply_current=None),
+        "ac_peaks_high_first.raw": ac_stored_case(PEAKS, [60, 61, 60, 60.5, 55, 45, 70]),
+        "ac_peaks_high_last.raw":  ac_stored_case(PEAKS, [60, 60.5, 60, 61, 55, 45, 70]),
+        "ac_delay_falling.raw":    ac_stored_case(DELAY, FLAT_DB, [20, 15, 5, 2, 2]),
+        "ac_delay_rising.raw":     ac_stored_case(DELAY, FLAT_DB, [5, 15, 20, 2, 2]),
+        "ac_coarse_phase.raw":     ac_stored_case(DELAY, FLAT_DB, [10, 10, 30, 2, 2]),
+        "ac_start_late.raw":       ac_stored_case([1.002e7] + DELAY[1:], FLAT_DB),
+        "ac_stop_short.raw":       ac_stored_case(DELAY[:5], FLAT_DB[:5]),
+        "noise_flat.raw":          noise_stored_case([1e7, 1 * GHZ, 10 * GHZ, 15 * GHZ], [10, 10, 10, 10]),
+        "noise_clipped.raw":       noise_stored_case([1e7, 10 * GHZ, 20 * GHZ], [10, 10, 30]),
+        "noise_short.raw":         noise_stored_case([1e7, 1 * GHZ, 10 * GHZ, 14.79 * GHZ], [10, 10, 10, 10]),
+        "noise_negative.raw":      noise_stored_case([1e7, 1 * GHZ, 10 * GHZ, 15 * GHZ], [10, -10, 10, 10]),
+        "op_high_first.raw":       op_stored_case(HIGH_FIRST),
+        "op_high_last.raw":        op_stored_case(HIGH_LAST),
+        "op_no_base.raw":          op_stored_case({net: volts for net, volts in HIGH_FIRST.items() if net != "xdut.xs.b"}),
+        "op_no_supply.raw":        op_stored_case(HIGH_FIRST, supply_current=None),
     }
 
     # garbled copies: a letter O in the first value, one point fewer than the header says
@@ -154,7 +147,7 @@ def generated():
 
 def test_cases_match_generator():
     for name, text in generated().items():
-        assert case(name).read_text() == text, \
+        assert stored("tia_ac", name).read_text() == text, \
             f"{name} differs from its generator; run PYTHONPATH=. python3 tests/test_tia_ac.py"
 
 
@@ -348,7 +341,7 @@ def test_vce_mistakes(npn_op):
 # ----------------------------------------------------------------------------
 
 def case_ac(name):
-    return tia_ac.ac_sweep(raw.read(case(name)))
+    return tia_ac.ac_sweep(raw.read(stored("tia_ac", name)))
 
 
 def test_bandwidth_just_past_3_db():
@@ -387,20 +380,20 @@ def test_group_delay_span_in_either_order(name):
 
 
 def test_noise_flat():
-    found, density = tia_ac.noise_sweep(raw.read(case("noise_flat.raw")))
+    found, density = tia_ac.noise_sweep(raw.read(stored("tia_ac", "noise_flat.raw")))
     assert tia_ac.in_avg_pa(found, density) == pytest.approx(10.0, rel=1e-12)
 
 
 def test_noise_cut_at_15_ghz():
     # Squared density 100 pA^2/Hz to 10 GHz, then linear to 900 at 20 GHz, so 500 at 15 GHz.
-    found, density = tia_ac.noise_sweep(raw.read(case("noise_clipped.raw")))
+    found, density = tia_ac.noise_sweep(raw.read(stored("tia_ac", "noise_clipped.raw")))
     area = 100 * (10e9 - 1e7) + (100 + 500) / 2 * 5e9
     assert tia_ac.in_avg_pa(found, density) == pytest.approx(math.sqrt(area / (15e9 - 1e7)), rel=1e-12)
 
 
 @pytest.mark.parametrize("name", ["op_high_first.raw", "op_high_last.raw"])
 def test_vce_greatest_in_either_order(name):
-    op = raw.read(case(name))
+    op = raw.read(stored("tia_ac", name))
     deck, cells = (CASES / "bench.spice").read_text(), (CASES / "npn_pair.spice").read_text()
     assert tia_ac.vce_max_v(op, deck, cells) == pytest.approx(1.3, abs=1e-12)
 
@@ -450,10 +443,10 @@ GOOD_FIGURES = {
 
 def folder_of(tmp_path, **replaced):
     """A run folder of the good files, with files replaced by cases or left out (None)."""
-    for name, stored in GOOD.items():
-        stored = replaced.get(name.replace(".", "_"), stored)
-        if stored is not None:
-            shutil.copy(case(stored), tmp_path / name)
+    for name, kept in GOOD.items():
+        kept = replaced.get(name.replace(".", "_"), kept)
+        if kept is not None:
+            shutil.copy(stored("tia_ac", kept), tmp_path / name)
     return tmp_path
 
 
@@ -531,4 +524,4 @@ def test_whole_post(npn_pair, npn_op):
 
 if __name__ == "__main__":
     for name, text in generated().items():
-        case(name).write_text(text)
+        stored("tia_ac", name).write_text(text)

@@ -2,7 +2,6 @@
 # test_tia_feed.py -- X feed study: variant, search, capacitance, figures
 # ============================================================================
 
-import importlib.util
 import math
 import shutil
 import tomllib
@@ -10,20 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from scripts import load, stored
+
 REPO  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "tia_feed"
-
-
-def case(name):
-    """A case file by its logical name; raw and log cases are kept with a .txt suffix, which git does not ignore."""
-    return CASES / (name + ".txt" if name.endswith((".raw", ".log")) else name)
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", REPO / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 tia_feed = load("tia_feed")
@@ -146,7 +135,7 @@ def test_search_fails_on_no_number():
 # Capacitance at X
 # ----------------------------------------------------------------------------
 
-FEED_LOG = (case("xcap_feed.log")).read_text()
+FEED_LOG = stored("tia_feed", "xcap_feed.log").read_text()
 
 
 def test_capacitance_is_read():
@@ -225,7 +214,7 @@ def folders(tmp_path, corners=("tt",)):
         for bench, names in (("ac", ("post",)), ("op", ("post", "run")), ("xcap", ("command",))):
             (found[bench] / corner).mkdir(parents=True)
             for name in names:
-                shutil.copy(case(f"{bench}_{name}.log"), found[bench] / corner / f"{name}.log")
+                shutil.copy(stored("tia_feed", f"{bench}_{name}.log"), found[bench] / corner / f"{name}.log")
     return found
 
 
