@@ -422,7 +422,8 @@ The table below gives one row for each finding.
      - The kit's npn13G2 heats itself, with a time constant of about 5 to
        11 ns. Q3's power follows the output current, and its Vbe shift is
        an offset inside the main loop. With Q3 as one device of Nx 2 this
-       gave about 40 ps of group-delay variation near 30 MHz at tt.
+       gave about 40 ps of group-delay variation near 30 MHz at tt in
+       scratch runs of issue 4.
      - high: gd failed at every corner
      - Q4's collector moves to OUT, so that Q4's power moves against Q3's
        and its Vbe shift cancels Q3's. Q3 is drawn as eight devices of
@@ -440,7 +441,8 @@ The table below gives one row for each finding.
        current then moves with the supply and its mirror ratio with
        mismatch.
      - medium: the Rf current rule of row 1 failed at fast_cold and
-       slow_cold with a 0.5 um feed (-34 and 24 uA)
+       slow_cold with a 0.5 um feed (-34 and 24 uA in ``signoff run
+       signoff/tia.toml`` at commit 1d86611)
      - MPX is 35 um by 0.7 um, the reference mirror runs at 1 um length,
        and QXD and QXM carry emitter resistors.
      - The stretch row rf_current at every corner.
@@ -461,7 +463,8 @@ The table below gives one row for each finding.
    * - 31
      - The main loop gain is the drop across RC3 over kT/q, about 30,
        pinned like the local loop's. With the 50 fF load the two poles of
-       the main loop gave 8 to 9 dB of peaking at tt.
+       the main loop gave 8 to 9 dB of peaking at tt in scratch runs of
+       issue 4.
      - high: peaking failed
      - Cf of 4.5 by 4.5 um of MIM across Rf.
      - The peaking and bw rows.

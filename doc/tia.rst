@@ -207,6 +207,7 @@ with the trim legs.
    * - OUT
      - output
      - Output voltage, 1.51 to 1.75 V at no input over the corners
+       (``doc/tia_dc.rst``)
    * - VCC
      - supply
      - 2.375 to 2.625 V
