@@ -26,7 +26,7 @@ all: gds netlists
 # ----------------------------------------------------------------------------
 
 gds:
-	$(PYTHON) -m indgrid gds $(BUILD)/gds $(CELLS)
+	$(PYTHON) -m indgrid gds $(BUILD)/gds $(CELLS) $(BLOCKS)
 
 netlists:
 	bash benches/netlist.sh $(CELLS) $(BLOCKS) $(BENCHES)

@@ -5,6 +5,7 @@
 import klayout.db as db
 
 from indgrid import draw, kit
+from indgrid.blocks.rgc_tia import rgc_tia
 from indgrid.cells.fuse_link import fuse_link
 from indgrid.cells.guard_ring import guard_ring
 from indgrid.cells.hbt_pair import hbt_pair
@@ -92,12 +93,17 @@ def build_fuse(layout, name):
 # Every test cell
 # ----------------------------------------------------------------------------
 
+BLOCKS = {
+    "rgc_tia": rgc_tia,
+}
+
 BUILDERS = {
     **{name: build_pair   for name in PAIRS},
     **{name: build_ring   for name in RINGS},
     **{name: build_rarray for name in RARRAYS},
     **{name: build_mim    for name in MIMS},
     **{name: build_fuse   for name in FUSES},
+    **BLOCKS,
 }
 
 

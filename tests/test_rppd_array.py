@@ -118,7 +118,7 @@ def test_kit_minimum_is_read():
     (dict(segments=1.5),           "segments must be"),
     (dict(segments=True),          "segments must be"),
     (dict(ratio=[1, 1]),           "ratio must be a tuple"),
-    (dict(ratio=(1,)),             "ratio must be a tuple"),
+    (dict(ratio=()),               "ratio must be a tuple"),
     (dict(ratio=(1, 0)),           "ratio must be a tuple"),
     (dict(ratio=(1, -1)),          "ratio must be a tuple"),
     (dict(ratio=(1, 1.5)),         "ratio must be a tuple"),
@@ -193,6 +193,23 @@ def test_sweep(segments, ratio, dummies, refused):
     for segment in segments_drawn:
         assert segment["cell"] == matched["cell"]
         assert segment["parameters"] == matched["parameters"]
+
+
+@pytest.mark.parametrize("segments, dummies", [(1, 1), (2, 2)])
+def test_lone_resistor(segments, dummies):
+    layout, cell = build(segments=segments, ratio=(1,), dummies=dummies)
+    reading = Reading(layout, cell)
+    pins = sorted(shape.text.string for shape in cell.shapes(layout.layer(*kit.layer("Metal2.text"))).each())
+    assert pins == ["R1A", "R1B"]
+
+    # Its segments in series, dummies at both ends tied to the ring
+    walked = reading.resistor(1)
+    assert sorted(walked) == list(range(dummies, dummies + segments))
+    ground = reading.labelled("Metal1", "VSS")
+    ends = list(range(dummies)) + list(range(dummies + segments, 2 * dummies + segments))
+    assert len(reading.segments) == 2 * dummies + segments
+    for index in ends:
+        assert reading.segments[index]["nets"] == [ground, ground], f"dummy {index} is not tied to VSS"
 
 
 def test_order_is_palindrome():

@@ -30,12 +30,15 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l15 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l16 sig_type=std_logic lab=B1}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l18 sig_type=std_logic lab=D}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CD model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CD_1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CD_2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=l147 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {follower and gain stage, Q3 as eight single-emitter devices} -100 250 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=OUT}
@@ -93,7 +96,7 @@ C {devices/lab_pin.sym} 1300 430 0 0 {name=l62 sig_type=std_logic lab=OUT}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l63 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l64 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=X}
 T {bias: Vbe over RR, mirrors and cascode stack} -100 650 0 0 0.4 0.4 {}
@@ -180,22 +183,42 @@ C {devices/lab_pin.sym} 220 1500 0 1 {name=l128 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CPX model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l129 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l130 sig_type=std_logic lab=PX}
-C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QXM model=npn13G2 spiceprefix=X Nx=1}
+T {QXM_1, QXM_2, QXD_1, QXD_2: one hbt_pair nx=1 units=2; RXD_1, RXD_2 and RXM_1 to RXM_3: one rppd_array of 1 by 3.3 um segments} -100 1400 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QXM_1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 1470 0 1 {name=l131 sig_type=std_logic lab=PX}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l132 sig_type=std_logic lab=XREF}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l133 sig_type=std_logic lab=EXM}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 700 1600 0 0 {name=RXM w=1e-6 l=18.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 1570 0 0 {name=l135 sig_type=std_logic lab=EXM}
-C {devices/lab_pin.sym} 700 1630 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 900 1500 0 0 {name=QXD model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 1500 0 0 {name=QXM_2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 720 1470 0 1 {name=l149 sig_type=std_logic lab=PX}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l150 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 720 1530 0 1 {name=l151 sig_type=std_logic lab=EXM}
+C {devices/lab_pin.sym} 720 1500 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 600 1700 0 0 {name=RXM_1 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 1670 0 0 {name=l135 sig_type=std_logic lab=EXM}
+C {devices/lab_pin.sym} 600 1730 0 0 {name=l136 sig_type=std_logic lab=EXM_1}
+C {sg13g2_pr/rppd.sym} 700 1700 0 0 {name=RXM_2 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 1670 0 0 {name=l153 sig_type=std_logic lab=EXM_1}
+C {devices/lab_pin.sym} 700 1730 0 0 {name=l154 sig_type=std_logic lab=EXM_2}
+C {sg13g2_pr/rppd.sym} 800 1700 0 0 {name=RXM_3 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1670 0 0 {name=l155 sig_type=std_logic lab=EXM_2}
+C {devices/lab_pin.sym} 800 1730 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 1500 0 0 {name=QXD_1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 1470 0 1 {name=l137 sig_type=std_logic lab=XREF}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l138 sig_type=std_logic lab=XREF}
 C {devices/lab_pin.sym} 920 1530 0 1 {name=l139 sig_type=std_logic lab=EXD}
 C {devices/lab_pin.sym} 920 1500 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1000 1600 0 0 {name=RXD w=1e-6 l=12.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1000 1570 0 0 {name=l141 sig_type=std_logic lab=EXD}
-C {devices/lab_pin.sym} 1000 1630 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1000 1500 0 0 {name=QXD_2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 1470 0 1 {name=l157 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l158 sig_type=std_logic lab=XREF}
+C {devices/lab_pin.sym} 1020 1530 0 1 {name=l159 sig_type=std_logic lab=EXD}
+C {devices/lab_pin.sym} 1020 1500 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 900 1700 0 0 {name=RXD_1 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1670 0 0 {name=l141 sig_type=std_logic lab=EXD}
+C {devices/lab_pin.sym} 900 1730 0 0 {name=l142 sig_type=std_logic lab=EXD_1}
+C {sg13g2_pr/rppd.sym} 1000 1700 0 0 {name=RXD_2 w=1e-6 l=3.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 1670 0 0 {name=l161 sig_type=std_logic lab=EXD_1}
+C {devices/lab_pin.sym} 1000 1730 0 0 {name=l162 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPXR model=sg13_hv_pmos spiceprefix=X w=40e-6 l=1e-6 ng=4 m=1}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l143 sig_type=std_logic lab=XREF}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l144 sig_type=std_logic lab=PG}

@@ -43,8 +43,8 @@ def check_size(w, l, segments, ratio, dummies):
     check_length("l", l, least_l)
     if not whole(segments) or segments < 1:
         raise ValueError(f"segments must be a whole number of 1 or more, not {segments!r}")
-    if not isinstance(ratio, tuple) or len(ratio) < 2 or not all(whole(part) and part >= 1 for part in ratio):
-        raise ValueError(f"ratio must be a tuple of two or more positive whole numbers, not {ratio!r}")
+    if not isinstance(ratio, tuple) or len(ratio) < 1 or not all(whole(part) and part >= 1 for part in ratio):
+        raise ValueError(f"ratio must be a tuple of one or more positive whole numbers, not {ratio!r}")
     if not whole(dummies) or dummies < 1:
         raise ValueError(f"dummies must be a whole number of 1 or more, not {dummies!r}")
 
