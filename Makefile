@@ -15,7 +15,7 @@ CELLS    := $(PAIRS) $(RINGS) $(RARRAYS) $(MIMS) $(FUSES)
 BLOCKS   := rgc_tia
 BENCHES  := tia_ac_tb tia_op_tb tia_step_tb
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
-PICTURES := $(CELLS:%=doc/images/%.png)
+PICTURES := $(CELLS:%=doc/images/%.png) $(BLOCKS:%=doc/images/%.png)
 
 .PHONY: all gds netlists check test signoff pictures sweep dc-table feed-study clean
 
@@ -43,7 +43,7 @@ feed-study: netlists
 	$(PYTHON) benches/tia_feed.py --out doc/tia_feed.md
 
 pictures: gds
-	for cell in $(CELLS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done
+	for cell in $(CELLS) $(BLOCKS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Own checks
@@ -52,7 +52,7 @@ pictures: gds
 # Each check runs on the cells that hold what it judges. A ring or a fuse
 # link has no matched devices, and a MIM bank's dummy ring is tested in pytest.
 check: gds
-	for cell in $(PAIRS) $(RINGS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
+	for cell in $(PAIRS) $(RINGS) $(BLOCKS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
 	for cell in $(PAIRS); do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device npn13G2 --match E_A,E_B || exit 1; done
 	for cell in rarray_r11 rarray_r12; do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device rppd --match R1A,R2A || exit 1; done
 	$(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/rarray_q4.gds --device rppd --match R1A,R2A,R3A,R4A

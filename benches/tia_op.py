@@ -83,14 +83,14 @@ def voltage(plot, net):
     return 0.0 if net == "0" else scalar(plot, f"v({net})")
 
 
-def dut_nets(plot, found):
-    """Nets on the DUT's devices, and any other voltage inside the DUT that lies outside a device."""
+def dut_nets(found):
+    """Nets on the DUT's devices, ports first.
+
+    An extracted netlist also holds floating wire pieces that only capacitors
+    and signoff's 1e15 Ohm ties reach. They touch no device and are left out,
+    as their 0 V is the tie's and their names are Magic's coordinates.
+    """
     nets = {net for _, device_nets in found for net in device_nets if net != "0"}
-    inside = [path + "." for path, _ in found]
-    for vector in plot.names():
-        match = re.fullmatch(rf"v\(({DUT}\..+)\)", vector)
-        if match and not any(match[1].startswith(prefix) for prefix in inside):
-            nets.add(match[1])
     return sorted(nets, key=lambda net: (net.startswith(f"{DUT}."), net))
 
 
@@ -105,7 +105,7 @@ def figures(plot, found, npns):
         result.append((name, value))
 
     # node voltages
-    for net in dut_nets(plot, found):
+    for net in dut_nets(found):
         add(f"v_{net_name(net)}_v", voltage(plot, net), net)
 
     # npn13G2 bias

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 import re
 import shutil
 from pathlib import Path
@@ -14,6 +15,7 @@ from scripts import load, stored
 
 REPO    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases" / "tia_op"
+KIT     = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 
@@ -57,9 +59,12 @@ def op_folder(tmp_path, raw="op_order_a.raw", cells="op_cells.spice"):
     return tmp_path
 
 
-def op_hand(nets, currents, supply):
+SCHEMATIC_PINS = {"q1": ("x", "b1", "in"), "q2": ("n2", "in", "0"), "cas_q2c": ("b1", "cas_mid", "n2")}
+EXTRACTED_PINS = {"q1": ("x", "b1", "in"), "8": ("n2", "in", "0"), "q2c": ("b1", "mid", "n2")}
+
+
+def op_hand(nets, currents, supply, pins=SCHEMATIC_PINS):
     """Figures from the case's voltages: Vce = Vc - Ve and Vbc = Vb - Vc, on the case netlist's pins."""
-    pins = {"q1": ("x", "b1", "in"), "q2": ("n2", "in", "0"), "cas_q2c": ("b1", "cas_mid", "n2")}
     volts = dict(nets, **{"0": 0.0})
     hand = {f"v_{net}_v": value for net, value in nets.items()}
     for device, (collector, base, emitter) in pins.items():
@@ -76,6 +81,11 @@ ORDER_A = op_hand({"in": 0.85, "out": 1.72, "vcc": 2.5, "b1": 1.74, "n2": 0.95, 
                   {"q1": 7e-4, "q2": 3e-4, "cas_q2c": 2.98e-4}, (-2.5e-3, 2.5))
 ORDER_B = op_hand({"in": 0.80, "out": 1.72, "vcc": 2.375, "b1": 1.74, "n2": 0.70, "x": 1.90, "cas_mid": 1.80},
                   {"q1": 3e-4, "q2": 7e-4, "cas_q2c": 2.98e-4}, (-3.1e-3, 2.375))
+
+# Order A's values on a flat netlist as Magic extracts it: Q2 renumbered X8,
+# and a floating wire piece that only a capacitor and a tie reach
+EXTRACTED = op_hand({"in": 0.85, "out": 1.72, "vcc": 2.5, "b1": 1.74, "n2": 0.95, "x": 1.70, "mid": 1.80},
+                    {"q1": 7e-4, "8": 3e-4, "q2c": 2.98e-4}, (-2.5e-3, 2.5), EXTRACTED_PINS)
 
 
 def test_op_hand_values():
@@ -99,6 +109,18 @@ def test_op_devices_kept_apart(tmp_path, capsys, raw, q1_larger):
     found = figures(tia_op, ["--folder", op_folder(tmp_path, raw)], capsys)
     assert (found["vce_q1_v"] > found["vce_q2_v"]) is q1_larger
     assert (found["ic_q1_ua"] > found["ic_q2_ua"]) is not q1_larger
+
+
+def test_op_extracted(tmp_path, capsys):
+    found = figures(tia_op, ["--folder", op_folder(tmp_path, "op_extracted.raw", "op_cells_extracted.spice")], capsys)
+    assert sorted(found) == sorted(EXTRACTED)
+    for name, value in EXTRACTED.items():
+        assert found[name] == pytest.approx(value, abs=1e-9), name
+
+
+def test_op_extracted_no_ic(tmp_path, capsys):
+    folder = op_folder(tmp_path, "op_extracted_no_ic.raw", "op_cells_extracted.spice")
+    fails(tia_op, ["--folder", folder], capsys, "i(@q.xdut.x8.qnpn13g2[ic])")
 
 
 def test_op_order(tmp_path, capsys):
@@ -142,6 +164,64 @@ def test_op_two_points(tmp_path, capsys):
     second = re.sub(r"^ 0\t", " 1\t", values.rstrip() + "\n")
     (folder / "tia_op.raw").write_text(text.replace("No. Points: 1", "No. Points: 2").rstrip() + "\n" + second)
     fails(tia_op, ["--folder", folder], capsys, "not one operating point")
+
+
+# ----------------------------------------------------------------------------
+# Rf current
+# ----------------------------------------------------------------------------
+
+def rppd_size(schematic, name):
+    """Model, w, l, b and m of one rppd in a schematic."""
+    text = (REPO / "xschem" / schematic).read_text()
+    found = re.findall(rf"(?m)^C {{sg13g2_pr/rppd\.sym}} .*{{name={name} (.*)}}$", text)
+    assert len(found) == 1, f"{schematic} holds {len(found)} rppd named {name}"
+    words = dict(word.split("=", 1) for word in found[0].split())
+    return {key: words[key] for key in ("model", "w", "l", "b", "m")}
+
+
+def test_rf_replica_follows_rf():
+    assert rppd_size("tia_op_tb.sch", "RF_REPLICA") == rppd_size("rgc_tia.sch", "RF")
+
+
+def rf_deck(current, replica=True):
+    """Rf under a device number as extraction leaves it, a source at X drawing CURRENT through it."""
+    size = rppd_size("tia_op_tb.sch", "RF_REPLICA")
+    rppd = f"rppd w={size['w']} l={size['l']} b={size['b']} m={size['m']}"
+    lines = ["* rf current",
+             f".lib {KIT / 'models' / 'cornerRES.lib'} res_typ",
+             ".temp 27",
+             ".subckt rgc_tia IN OUT VCC VSS",
+             f"X33 X OUT VSS {rppd}",
+             f"IX X VSS {current}",
+             ".ends rgc_tia",
+             "XDUT IN OUT VCC 0 rgc_tia",
+             "VOUT OUT 0 1.6",
+             "VCC VCC 0 2.5",
+             "RIN IN 0 1k"]
+    if replica:
+        lines.append(f"XRF_REPLICA 0 0 0 {rppd}")
+    return "\n".join(lines + [f'.include "{REPO / "benches" / "tia_op.ctl"}"', ".end", ""])
+
+
+def rf_folder(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    model = KIT / "osdi" / "r3_cmc.osdi"
+    assert model.is_file(), f"no compiled r3_cmc model at {model}"
+    (tmp_path / ".spiceinit").write_text(f"osdi {model}\nset num_threads=1\n")
+    return tmp_path
+
+
+# Rf sits at 1.6 V over its body and the replica at 0 V. The kit's rppd
+# changes by a few ppm over that, well inside the tolerance.
+@pytest.mark.parametrize("current", [10e-6, -10e-6])
+def test_rf_current(tmp_path, current):
+    output = spice.run(rf_deck(current), rf_folder(tmp_path), "rf")
+    assert spice.printed(output, "i_rf_ua") == pytest.approx(current * 1e6, rel=1e-4)
+
+
+def test_rf_current_no_replica(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(rf_deck(10e-6, replica=False), rf_folder(tmp_path), "rf")
 
 
 # ----------------------------------------------------------------------------

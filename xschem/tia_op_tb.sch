@@ -21,5 +21,9 @@ C {devices/lab_pin.sym} -150 30 0 0 {name=l10 sig_type=std_logic lab=0}
 C {devices/capa.sym} 200 0 0 0 {name=CL value=50f m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l12 sig_type=std_logic lab=0}
+C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=RF_REPLICA w=2e-6 l=3.6e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 350 -30 0 0 {name=l13 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 350 30 0 0 {name=l14 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -400 120 0 0 {name=CONTROL only_toplevel=false value=".include $ROOT/benches/tia_op.ctl"}
 T {operating point, no input} -400 -160 0 0 0.4 0.4 {}
+T {replica of Rf, both ends at 0 V} 300 -80 0 0 0.2 0.2 {}

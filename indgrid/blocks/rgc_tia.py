@@ -88,7 +88,7 @@ ROWS = [
     ["R4S", "QNB", "RNB", "QD1", "QD2", "QA", "QAD", "QB", "RR", "QXF", "RX"],
     ["CD", "CPX"],
 ]
-GAP = 3.5
+GAP = 3.0
 
 # Signal nets go first, shortest and most sensitive ahead of the rest, and
 # keep other nets one grid step further away than the spacing
