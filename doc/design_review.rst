@@ -17,7 +17,11 @@ found while rppd_array, mim_bank, fuse_link and the centroid and dummies
 checks were built in issue 3, by trial sign-off runs, size sweeps and
 reading the kit's rules. Rows 28 to 33 were found while the schematic of
 ``rgc_tia`` was designed in issue 4, by scratch ngspice runs at the five
-corners and a design study of the group delay. Each row gives the
+corners and a design study of the group delay. Rows 34 to 41 were found
+while the layout of ``rgc_tia`` was built in issue 5, by sign-off runs of
+the extracted layout, scratch runs that loaded the schematic or the
+extracted netlist with changed capacitance, the tests of the router and
+the parts, and reading the kit's technology LEF. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -30,9 +34,10 @@ severities of cases 11 to 27 were set here from the cases.
 ``guard_ring``, ``hbt_pair``, ``rppd_array``, ``mim_bank`` and
 ``fuse_link``, the own wire resistance extraction ``indgrid.extract``,
 their test cells, the pair, rarray and mim benches and the own guard,
-centroid and dummies checks, and the schematic of the TIA core
-``rgc_tia`` with its ac, op and step benches. The layout of ``rgc_tia`` is
-the work of issue 5, and the fuse read path ``fuse_read`` that of issue 10.
+centroid and dummies checks, and the TIA core ``rgc_tia`` with its ac, op
+and step benches, laid out by ``indgrid.blocks.rgc_tia`` and signed off on
+its extracted netlist apart from the trim rows. The trim is the work of
+issue 16, and the fuse read path ``fuse_read`` that of issue 10.
 
 1.4 Row 17 changes the plan. Section 3.2 of the architecture draws two
 units a half as one ABBA row. ``hbt_pair`` now draws them as an AB over BA
@@ -488,4 +493,78 @@ The table below gives one row for each finding.
      - None yet. The layout must keep X, IN and OUT short, and the trim
        needs a new gain plan.
      - The rows on the extracted netlist (issue 5) and the codes rows.
-     - Not built yet (``rgc_tia`` layout, trim).
+     - Met on the extracted layout at d2a7035 with Cf of 5 um (rows 34 and
+       35). The trim is not built yet.
+   * - 34
+     - The first extracted layout failed three rows: 14.09 GHz at
+       slow_hot, 1.97 dB at fast_hot and 18.14 ps at slow_hot. Q3 drawn by
+       hbt_pair put 25 and 23 fF on B3 and C3.
+     - high: bw, peaking and gd failed
+     - Q3 drawn as one row of eight units with plain buses, the signal nets
+       routed first with a free grid line beside them, and Cf enlarged
+       from 4.5 to 5 um on the extracted netlist.
+     - The bw, peaking, gd and gd_mc rows on the extracted netlist.
+     - Met at d2a7035. Every attempt is in ``doc/tia.rst`` section 5.5.
+   * - 35
+     - The margins are thin, and the group delay follows the capacitance
+       of VCAS, the cascode bias fed by the diode stack QD1 and QD2. Layout
+       trials that put 23 and 26 fF on VCAS in place of 17 fF gave 11.4 and
+       11.3 ps at slow_hot. A 20 by 20 um MIM bypass on VCAS gave 20.9 ps.
+     - high: 0.13 GHz of bw and 0.54 ps of gd to spare
+     - VCAS routed short. No fix in this core. The faster core of issue 15
+       needs a stiff cascode bias.
+     - The gd and bw rows on the extracted netlist.
+     - Met at d2a7035, open as a design risk, listed in ``doc/tia.rst``
+       section 11.1.
+   * - 36
+     - The router draws 0.4 um wires and single-cut vias. The kit's LEF
+       rates a via at 0.4 mA a cut and Metal2 to Metal5 at 2 mA per um.
+       X carries up to 0.76 mA, C3 1.54 mA and VCC and VSS 3.3 mA at
+       fast_hot.
+     - high for reliability, unseen by sign-off
+     - None yet. Wide nets with via arrays add capacitance that this core
+       cannot carry. The faster core must leave room for them.
+     - None. Sign-off judges no current density.
+     - Open, listed in ``doc/tia.rst`` section 11.2.
+   * - 37
+     - The schematic alone misses gd at slow_cold (11.97 ps) with the Cf
+       that the extracted layout needs.
+     - medium: the rows hold the layout, but the schematic is no longer a
+       proxy for it
+     - None. The datasheet gives both, and the margin study of issue 15
+       adds the extracted capacitance to the schematic.
+     - ``signoff sim signoff/tia.toml ac --schematic`` in ``doc/tia.rst``
+       section 1.3.
+     - Open, stated.
+   * - 38
+     - A stub bent from an off-grid pin beside a wire of its own net left
+       a 195 nm notch on Metal2, and the bank's BOT pin was the bounding
+       box of a frame with holes, so a via could land off metal.
+     - medium: DRC errors and an open in other blocks, none in this one
+     - The nodes beside a stub stay empty, and the bank's pin is its widest
+       solid slab.
+     - ``tests/test_route.py``, ``tests/test_parts.py``.
+     - Fixed, tests pass.
+   * - 39
+     - The router's result depends on the order in which a net's pins are
+       added, so reordering parts in the generator moves wires.
+     - low: deterministic for one source
+     - None. The generator adds pins in a fixed order.
+     - ``tests/test_route.py``, a strict xfail.
+     - Listed miss.
+   * - 40
+     - The op bench read Rf by its schematic name, which the extracted
+       netlist renames, so rf_current got no value.
+     - medium: a stretch row went unmeasured
+     - A replica of Rf's drawn size in the testbench, and a test holds it to
+       the schematic.
+     - ``tests/test_tia_op.py``; rf_current in the run of section 1 of
+       ``doc/tia.rst``.
+     - Fixed. Under the fault rf_halved the replica keeps the full size.
+   * - 41
+     - Magic extracts no wiring resistance in the nets to an npn13G2, so
+       the VSS routes of Q2 and Q3 are not seen as emitter resistance.
+     - medium
+     - The own extraction for the TIA (issue 18).
+     - ``part:tool:npn_wire_res`` in ``signoff/pending``.
+     - Open.
