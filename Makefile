@@ -17,7 +17,7 @@ BENCHES  := tia_ac_tb tia_op_tb tia_step_tb
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png) $(BLOCKS:%=doc/images/%.png)
 
-.PHONY: all gds netlists check test signoff pictures sweep dc-table feed-study clean
+.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study clean
 
 all: gds netlists
 
@@ -25,8 +25,13 @@ all: gds netlists
 # Views
 # ----------------------------------------------------------------------------
 
-gds:
-	$(PYTHON) -m indgrid gds $(BUILD)/gds $(CELLS) $(BLOCKS)
+gds: cells-gds blocks-gds
+
+cells-gds:
+	$(PYTHON) -m indgrid gds $(BUILD)/gds $(CELLS)
+
+blocks-gds:
+	$(PYTHON) -m indgrid gds $(BUILD)/gds $(BLOCKS)
 
 netlists:
 	bash benches/netlist.sh $(CELLS) $(BLOCKS) $(BENCHES)
@@ -51,8 +56,15 @@ pictures: gds
 
 # Each check runs on the cells that hold what it judges. A ring or a fuse
 # link has no matched devices, and a MIM bank's dummy ring is tested in pytest.
-check: gds
-	for cell in $(PAIRS) $(RINGS) $(BLOCKS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
+# The test cells and the blocks are checked apart, so that a fault planted in
+# a primitive is judged on its test cells even where a block refuses it.
+check: check-cells check-blocks
+
+check-blocks: blocks-gds
+	for cell in $(BLOCKS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
+
+check-cells: cells-gds
+	for cell in $(PAIRS) $(RINGS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
 	for cell in $(PAIRS); do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device npn13G2 --match E_A,E_B || exit 1; done
 	for cell in rarray_r11 rarray_r12; do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device rppd --match R1A,R2A || exit 1; done
 	$(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/rarray_q4.gds --device rppd --match R1A,R2A,R3A,R4A
