@@ -13,11 +13,12 @@ MIMS     := mim_u4 mim_u4u4 mim_u2u6
 FUSES    := fuse_link
 CELLS    := $(PAIRS) $(RINGS) $(RARRAYS) $(MIMS) $(FUSES)
 BLOCKS   := rgc_tia
-BENCHES  := tia_ac_tb tia_op_tb tia_step_tb
+SCHEMATICS := fuse_read
+BENCHES  := tia_ac_tb tia_op_tb tia_step_tb fuse_read_tb
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png) $(BLOCKS:%=doc/images/%.png)
 
-.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study clean
+.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study fuse-plots clean
 
 all: gds netlists
 
@@ -34,7 +35,7 @@ blocks-gds:
 	$(PYTHON) -m indgrid gds $(BUILD)/gds $(BLOCKS)
 
 netlists:
-	bash benches/netlist.sh $(CELLS) $(BLOCKS) $(BENCHES)
+	bash benches/netlist.sh $(CELLS) $(BLOCKS) $(SCHEMATICS) $(BENCHES)
 
 sweep: netlists
 	$(PYTHON) benches/pair_sweep.py --out doc/pair_sweep.md
@@ -46,6 +47,10 @@ dc-table: netlists
 
 feed-study: netlists
 	$(PYTHON) benches/tia_feed.py --out doc/tia_feed.md
+
+fuse-plots: netlists
+	$(SIGNOFF) sim signoff/fuse.toml read --schematic --samples 0 --corner tt --at pattern=1 --at tramp=1u,1m --at rblown=2k
+	$(PYTHON) benches/fuse_plot.py --runs $(BUILD)/signoff/fuse.sim.read/spec/read --out doc/images
 
 pictures: gds
 	for cell in $(CELLS) $(BLOCKS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done
