@@ -21,7 +21,9 @@ corners and a design study of the group delay. Rows 34 to 41 were found
 while the layout of ``rgc_tia`` was built in issue 5, by sign-off runs of
 the extracted layout, scratch runs that loaded the schematic or the
 extracted netlist with changed capacitance, the tests of the router and
-the parts, and reading the kit's technology LEF. Each row gives the
+the parts, and reading the kit's technology LEF. Rows 42 to 46 were found
+while the schematic of ``fuse_read`` was designed in issue 10, by scratch
+runs of its read bench at the five corners and over mismatch. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -37,7 +39,8 @@ their test cells, the pair, rarray and mim benches and the own guard,
 centroid and dummies checks, and the TIA core ``rgc_tia`` with its ac, op
 and step benches, laid out by ``indgrid.blocks.rgc_tia`` and signed off on
 its extracted netlist apart from the trim rows. The trim is the work of
-issue 16, and the fuse read path ``fuse_read`` that of issue 10.
+issue 16. The fuse read path ``fuse_read`` exists as a schematic that
+meets every fuse row, with no layout yet.
 
 1.4 Row 17 changes the plan. Section 3.2 of the architecture draws two
 units a half as one ABBA row. ``hbt_pair`` now draws them as an AB over BA
@@ -155,7 +158,9 @@ The table below gives one row for each finding.
        The limit is unchanged.
      - The read_time row at both ramps. The bench's measure is checked by
        hand on one waveform.
-     - Not built yet (``fuse_read``).
+     - Met on the schematic at 8383e99: 0 us at every corner and both
+       ramps, because the word is latched before the 90 % crossing.
+       ``tests/test_fuse_read.py`` computes one read time by hand.
    * - 8
      - The plan's wording, "root of the integral divided by the span",
        gives A/Hz: about 1.6e-16 for a flat 20 pA/rtHz. The noise row would
@@ -198,8 +203,10 @@ The table below gives one row for each finding.
        margin_mc_slow, the same 100 samples and limits at a 1 ms ramp. The
        sense current is to be sized at the lowest POR trip voltage.
      - read_mc_slow and margin_mc_slow.
-     - Not built yet (``fuse_read``). Both rows are on the pending list,
-       and the rule is recorded in the row part:block:fuse_read.
+     - Met on the schematic at 8383e99: no error in 200 samples and a
+       margin of 49.3 mV less three sigma on the 1 ms ramp, where the read
+       fires at 1.10 V (fast_hot) to 1.87 V (slow_cold). The rows stay
+       pending until the layout exists.
    * - 12
      - The X feed must source Q1's current, but npn mirrors only sink
        current and the plan named no sourcing device. At slow_cold with
@@ -568,3 +575,57 @@ The table below gives one row for each finding.
      - The own extraction for the TIA (issue 18).
      - ``part:tool:npn_wire_res`` in ``signoff/pending``.
      - Open.
+   * - 42
+     - A sense latch that regenerates on the sense nodes themselves read
+       wrong with 150 mV at its inputs. The link side sits behind about
+       30 Ohm and the reference side behind 400 Ohm, so turning the sinks
+       off or the head switches off moved the two nodes by different
+       amounts and set the latch.
+     - high: wrong words at tt
+     - A StrongARM comparator per bit, whose inputs are only the gates of
+       its input pair, fired while the sense current flows, and an SR
+       output latch that holds the bit after the read.
+     - The read and read_mc rows.
+     - Met on the schematic at 8383e99.
+   * - 43
+     - With trapezoidal integration the simulated StrongARM rang for one
+       step at its firing edge and decided against a 165 mV input.
+     - high for the bench: a wrong figure, not a wrong circuit
+     - The read bench integrates by gear with trtol 1 and reltol 1e-4, and
+       limits the step to the ramp time over 3000, plus 20 ns.
+     - The read rows; the comparator alone decides right with the same
+       models (scratch run).
+     - Fixed.
+   * - 44
+     - The logic glitches while the supply is still below the thresholds
+       of its devices, so the first rise of fire can come at 0.6 V, where
+       the sense nodes are equal, and the margin read there is zero.
+     - medium: margin_mc would read low on slow ramps
+     - margin_mv is taken at the last rise of fire, which fires once a
+       read.
+     - ``tests/test_fuse_read.py``, case margin_glitch.
+     - Fixed.
+   * - 45
+     - The margin follows the supply at the firing instant (correlation
+       0.99), and the trip of the first detector, drawn with a 0.3 um PMOS
+       and 1 by 1 um mirrors, spread from 1.12 to 1.79 V over the 100
+       samples at tt. margin_mc read 10.19 mV less three sigma against
+       10 mV.
+     - high: a row met by 0.19 mV
+     - The detector's MS, MND and MNK drawn larger at the same W/L (1 by
+       33 um and 4 by 4 um). The spread of the margin fell from 14.1 to
+       about 1.8 mV.
+     - margin_mc and margin_mc_slow.
+     - Met on the schematic at 8383e99: 66.3 and 49.3 mV less three sigma.
+   * - 46
+     - On 1 ms ramps a few runs in 400 stopped with a time step too small
+       at the detector node n1, near the trip, where x0 kicks the weakly
+       held n1 through the gate-drain capacitance of MS and MNK.
+     - high for CI: a run that cannot finish fails the configuration
+     - A MOS capacitor on n1 and on x0, and a step limit of a three
+       thousandth of the ramp. A positive-feedback PMOS from x1 to x0 was
+       tried and raised both the failures and the read errors, so it was
+       taken out.
+     - Every run of ``signoff run signoff/fuse.toml``.
+     - None in the runs of the sign-off at 8383e99. Nothing shows that
+       none can occur.
