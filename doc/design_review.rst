@@ -158,9 +158,10 @@ The table below gives one row for each finding.
        The limit is unchanged.
      - The read_time row at both ramps. The bench's measure is checked by
        hand on one waveform.
-     - Met on the schematic at 8383e99: 0 us at every corner and both
-       ramps, because the word is latched before the 90 % crossing.
-       ``tests/test_fuse_read.py`` computes one read time by hand.
+     - Met on the schematic at 8383e99: at most 0.35 us (slow_hot, 1 us
+       ramp), and 0 us on the 1 ms ramp, where the word is latched before
+       the 90 % crossing. ``tests/test_fuse_read.py`` computes one read
+       time by hand.
    * - 8
      - The plan's wording, "root of the integral divided by the span",
        gives A/Hz: about 1.6e-16 for a flat 20 pA/rtHz. The noise row would

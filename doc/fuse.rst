@@ -8,7 +8,7 @@ indgrid fuse-trim read path
 rows are measured on the schematic. The intact links of the read bench are
 the drawn ``fuse_link`` cell as Magic extracts it, with its wiring
 capacitance. The table below gives the rows of signoff/fuse.limits.toml as
-measured by ``signoff run signoff/fuse.toml`` at commit COMMIT, at the five
+measured by ``signoff run signoff/fuse.toml`` at commit 8383e99, at the five
 corners and over 100 mismatch samples at tt for each pattern of the
 mismatch rows. The margin is the distance of the worst value from its
 limit.
@@ -85,7 +85,8 @@ power-up and holds the two-bit trim word for as long as the supply stays
 up. A power-on detector of four devices trips when VCC exceeds about one
 NMOS and one PMOS threshold. The long PMOS MPR feeds the diode MND, and
 once VCC is a PMOS threshold above the diode voltage n1, MS overcomes MNK
-and x0 rises. Two inverters follow, and porb rises.
+and x0 rises. Two inverters follow, and porb rises. MOS capacitors on n1
+and x0 hold these weakly driven nodes against the kick of x0 at the trip.
 
 2.2 Two current-starved delays follow the detector. MC1 charges the MOS
 capacitor CAP1 once x1 falls, and d1 rises after the first delay. MC2 then
@@ -166,7 +167,7 @@ current 50 ns before fire rises (the sense current of both bits with the
 detector), the peak supply current, and the time for which ren is low. The
 fire supply and the currents are from ``signoff sim signoff/fuse.toml read
 --schematic --samples 0 --at pattern=1 --at tramp=1m --at rblown=2k`` at
-commit COMMIT. The porb supply and the read window are from scratch copies
+commit 8383e99. The porb supply and the read window are from scratch copies
 of those decks that also wrote v(xdut.porb) and v(xdut.ren). They were not
 kept.
 
@@ -227,7 +228,7 @@ patterns 1 and 2, and the static power the range over patterns 0 and 3.
 These three come from the run of section 1. The margin is the least over
 patterns 1 and 2, from ``signoff sim signoff/fuse.toml read --schematic
 --samples 0 --at pattern=1,2 --at tramp=1u,1m --at rblown=2k`` at commit
-COMMIT, since sign-off measures it only over mismatch. That margin is the
+8383e99, since sign-off measures it only over mismatch. That margin is the
 intact link's at every corner. The static row is measured on the 1 us ramp
 only.
 
@@ -314,15 +315,16 @@ left panel shows the whole run and the right one the read. They are drawn
 by ``make fuse-plots``, which runs ``signoff sim signoff/fuse.toml read
 --schematic --samples 0 --corner tt --at pattern=1 --at tramp=1u,1m --at
 rblown=2k`` and ``benches/fuse_plot.py`` on its raw files. The pictures
-here were made at commit COMMIT.
+here were made at commit 8383e99.
 
 .. image:: images/fuse_read_1u.png
 
 .. image:: images/fuse_read_1m.png
 
-6.2 Below about 0.75 V, before the detector works, fire rises to a few
-hundred mV and the trim outputs to about 0.1 V, and both fall back. The
-bench takes the last rise of fire as the firing.
+6.2 While the supply is under about 0.7 V, before the detector works, fire
+rises to 0.16 V (1 ms ramp) or 0.32 V (1 us ramp) and the trim outputs to
+0.12 V, and both fall back. The bench takes the last rise of fire as the
+firing.
 
 7. Verification
 ===============
@@ -339,7 +341,7 @@ fail.
 7.2 Each figure is compared once with a second calculation, in pytest on
 ngspice runs of the same control script at tt on the 1 ms ramp, with the
 schematic link, one thread and seed 1. The table below lists them with the
-figures of a run at commit COMMIT.
+figures of a run at commit 8383e99.
 
 .. list-table::
    :header-rows: 1
@@ -375,8 +377,8 @@ figures of a run at commit COMMIT.
      - ``tests/test_fuse_read_checks.py``
    * - read_us
      - the crossings of one fixed waveform, by hand
-     - 1.55 us
-     - 1.55 us
+     - 1.515 us
+     - 1.515 us
      - ``tests/test_fuse_read.py``
 
 7.3 Static power agrees within 1e-4 and margin within 0.5 mV. The tests
@@ -402,9 +404,10 @@ been simulated.
 8.4 The SR latches have no defined state before the read. If the supply
 stops below the trip, the trim word is whatever the latches came up with.
 
-8.5 On the 1 ms ramp the step limit of the control script is 1.02 us,
-longer than the 0.7 to 2 us read window. ngspice's truncation control found
-every edge in these runs, but the step limit alone does not ensure it.
+8.5 On the 1 ms ramp the step limit of the control script is 0.353 us,
+about the width of the fire pulse at slow_cold and fast_cold (0.33 and
+0.36 us). ngspice's truncation control found every edge in these runs, but
+the step limit alone does not ensure it.
 
 8.6 The margin is read while fire is rising, so the latch's kickback on its
 inputs is part of it. It differs from the operating point by 0.16 mV for a
