@@ -1,0 +1,61 @@
+* The cells of bench ac
+* rgc_tia
+.subckt rgc_tia IN OUT VCC VSS
+XQ1 X B1 IN VSS npn13G2 nx=1
+XQ2 C2 IN VSS VSS npn13G2 nx=2
+XQ2C B1 VCAS C2 VSS npn13G2 nx=1
+XRE IN VSS VSS rppd w=1e-6 l=4.6e-6 m=1 b=0
+XRC2 VCC B1 VSS rppd w=1e-6 l=10e-6 m=1 b=0
+XRD B1 D VSS rppd w=4e-6 l=4.5e-6 m=1 b=0
+XCD_1 D VSS cap_cmim w=16e-6 l=16e-6 m=1
+XCD_2 D VSS cap_cmim w=16e-6 l=16e-6 m=1
+XQ4 OUT X B3 VSS npn13G2 nx=1
+XQ3_1 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_2 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_3 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_4 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_5 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_6 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_7 C3 B3 VSS VSS npn13G2 nx=1
+XQ3_8 C3 B3 VSS VSS npn13G2 nx=1
+XQ3C OUT VCAS C3 VSS npn13G2 nx=2
+XRC3 VCC OUT VSS rppd w=2e-6 l=5e-6 m=1 b=0
+XRF OUT X VSS rppd w=2e-6 l=3.6e-6 m=1 b=0
+XCF OUT X cap_cmim w=5e-6 l=5e-6 m=1
+XQA CA1 NA VSS VSS npn13G2 nx=1
+XQAD CA CA CA1 VSS npn13G2 nx=1
+XRR NA VSS VSS rppd w=0.5e-6 l=23e-6 m=1 b=0
+XQB PG CA NA VSS npn13G2 nx=1
+XMPD PG PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
+XMPA CA PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
+XMPS CA VSS VCC VCC sg13_hv_pmos w=0.3e-6 l=20e-6 ng=1 m=1
+XMPB NB PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
+XQNB NB NB ENB VSS npn13G2 nx=1
+XRNB ENB VSS VSS rppd w=1e-6 l=8.2e-6 m=1 b=0
+XQ4S B3 NB E4S VSS npn13G2 nx=6
+XR4S E4S VSS VSS rppd w=2e-6 l=4.1e-6 m=1 b=0
+XMPC VCAS PG VCC VCC sg13_hv_pmos w=20e-6 l=1e-6 ng=2 m=1
+XQD1 VCAS VCAS N1 VSS npn13G2 nx=1
+XQD2 N1 N1 VSS VSS npn13G2 nx=1
+XMPX X PX VCC VCC sg13_hv_pmos w=35e-6 l=0.7e-6 ng=14 m=1
+XMPXD PX PX VCC VCC sg13_hv_pmos w=2.5e-6 l=0.7e-6 ng=1 m=1
+XCPX VCC PX cap_cmim w=30e-6 l=30e-6 m=1
+XQXM_1 PX XREF EXM VSS npn13G2 nx=1
+XQXM_2 PX XREF EXM VSS npn13G2 nx=1
+XRXM_1 EXM EXM_1 VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XRXM_2 EXM_1 EXM_2 VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XRXM_3 EXM_2 VSS VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XQXD_1 XREF XREF EXD VSS npn13G2 nx=1
+XQXD_2 XREF XREF EXD VSS npn13G2 nx=1
+XRXD_1 EXD EXD_1 VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XRXD_2 EXD_1 VSS VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XMPXR XREF PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
+CEST_IN IN VSS 7.28f
+CEST_X X VSS 18.33f
+CEST_B1 B1 VSS 9.23f
+CEST_C2 C2 VSS 6.5f
+CEST_B3 B3 VSS 24.18f
+CEST_C3 C3 VSS 16.9f
+CEST_OUT OUT VSS 13.78f
+CEST_VCAS VCAS VSS 22.62f
+.ends rgc_tia
