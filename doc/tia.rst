@@ -702,7 +702,12 @@ slow_cold) are thin. In layout trials that changed only the space between
 parts, VCAS rose from 17 to 23 and 26 fF and gd at slow_hot rose to 11.4
 and 11.3 ps. VCAS is fed by the diode stack QD1 and QD2, a few hundred
 Ohm, and its capacitance takes part in the compensation of the core. The
-core of the next issue must make the cascode bias stiff.
+core of the next issue must make the cascode bias stiff. The margin study
+``doc/tia_margin.md``, made at commit cdf9731 by ``make margin-study``,
+adds the extracted capacitance of section 5.7 with 30 % more to the
+schematic as capacitors to ground. The core then misses bw (14.20 GHz)
+and gd (13.95 ps) at slow_hot, and with four switch-free codes of Rf and
+Cf it misses gd at every code and peaking at the three lower codes.
 
 11.2 Every wire of the router is 0.4 um wide and every via it draws has
 one cut. The kit's technology LEF rates Metal2 to Metal5 at 2 mA per um
