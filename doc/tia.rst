@@ -707,7 +707,16 @@ core of the next issue must make the cascode bias stiff. The margin study
 adds the extracted capacitance of section 5.7 with 30 % more to the
 schematic as capacitors to ground. The core then misses bw (14.20 GHz)
 and gd (13.95 ps) at slow_hot, and with four switch-free codes of Rf and
-Cf it misses gd at every code and peaking at the three lower codes.
+Cf it misses gd at every code and peaking at the three lower codes. In
+scratch runs of the same estimate (not kept), an output follower Q5 of
+Nx 2 with a collector rppd of 2 by 6 um and a sink Q5S of Nx 4 mirrored
+from NB, with Cf resized, gave at best 13.96 GHz and 14.7 ps at slow_hot
+(Cf of 4 um), no better than the drawn core, and Q5's Vce reached 1.66 V
+at fast_hot. The follower alone does not buy the speed with this estimate.
+An ideal 100 pF from VCAS to ground in the same scratch runs, standing for
+a stiff cascode bias, gave 17.9 to 21.3 ps at slow_hot with Cf of 5 to
+5.5 um, so a mid-band doublet and not the peaking sets the group delay
+there.
 
 11.2 Every wire of the router is 0.4 um wide and every via it draws has
 one cut. The kit's technology LEF rates Metal2 to Metal5 at 2 mA per um
