@@ -1,6 +1,6 @@
 # CI time
 
-The table below gives the steps of a CI run of commit 3dc1044, timed one by one on two cores (taskset -c 0,1) with a fresh HOME, in a fresh clone.
+The table below gives the steps of a CI run, timed one by one on two cores (taskset -c 0,1) with a fresh HOME, in a fresh clone. The first six steps were timed at commit 3dc1044, before the fuse configuration existed. The fuse configuration was timed at commit 8383e99 in the fresh clone of that commit.
 
 | Step | Time (s) |
 |---|---|
@@ -10,7 +10,8 @@ The table below gives the steps of a CI run of commit 3dc1044, timed one by one 
 | pytest | 36.8 |
 | signoff run signoff/prims.toml, faults included | 57.0 |
 | signoff run signoff/tia.toml, layout and faults included | 46.4 |
+| signoff run signoff/fuse.toml, schematic only | 1000 |
 
-A whole `CI=true bash .ci/run` of the same commit, from a fresh clone on the same two cores with HOME unset, took 186 s. It installs the Python packages and builds the views twice. The TIA run now holds DRC, LVS and extraction of rgc_tia, 35 runs of the ac bench and five of the op bench on the extracted netlist, and three planted faults.
+A whole `CI=true bash .ci/run` of commit 8383e99, from a fresh clone on the same two cores with HOME unset, took 1106 s. The fuse configuration holds 510 transient runs of the read bench, 200 of them on 1 ms ramps, and takes most of that time. The TIA run holds DRC, LVS and extraction of rgc_tia, 35 runs of the ac bench and five of the op bench on the extracted netlist, and three planted faults.
 
-The limit is 60 minutes. The fuse configuration is not built yet. `make sweep`, `make dc-table` and `make feed-study` are not part of CI.
+The limit is 60 minutes. `make sweep`, `make dc-table`, `make feed-study`, `make margin-study` and `make fuse-plots` are not part of CI.
