@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import math
 import os
 import re
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import tia_ac                      # noqa: E402
+import tia_feed                    # noqa: E402
 from indgrid import revision, spice  # noqa: E402
 
 FOLDER  = Path("build/tia_margin")
@@ -296,20 +296,17 @@ def judge_codes(codes, product):
 # ----------------------------------------------------------------------------
 
 def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return f"{value:g}"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise StudyError(f"{CONFIG} holds {value!r}, which the study cannot copy")
+    try:
+        return tia_feed.toml_value(value)
+    except tia_feed.StudyError as error:
+        raise StudyError(str(error)) from None
 
 
 def toml_table(header, table):
-    width = max(len(key) for key in table)
-    return [header] + [f"{key.ljust(width)} = {toml_value(value)}" for key, value in table.items()] + [""]
+    try:
+        return tia_feed.toml_table(header, table)
+    except tia_feed.StudyError as error:
+        raise StudyError(str(error)) from None
 
 
 def configuration(source, estimate, case):
