@@ -18,7 +18,7 @@ BENCHES  := tia_ac_tb tia_op_tb tia_step_tb fuse_read_tb
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png) $(BLOCKS:%=doc/images/%.png)
 
-.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study margin-study fuse-plots clean
+.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study margin-study photo-study fuse-plots clean
 
 all: gds netlists
 
@@ -50,6 +50,9 @@ feed-study: netlists
 
 margin-study: netlists
 	$(PYTHON) benches/tia_margin.py --out doc/tia_margin.md
+
+photo-study: netlists
+	$(PYTHON) benches/tia_photo.py --out doc/tia_photo.md
 
 fuse-plots: netlists
 	$(SIGNOFF) sim signoff/fuse.toml read --schematic --samples 0 --corner tt --at pattern=1 --at tramp=1u,1m --at rblown=2k
