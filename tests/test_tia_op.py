@@ -191,13 +191,14 @@ def rf_deck(current, replica=True):
              f".lib {KIT / 'models' / 'cornerRES.lib'} res_typ",
              ".temp 27",
              ".subckt rgc_tia IN OUT VCC VSS",
-             f"X33 X OUT VSS {rppd}",
+             f"X33 X GN VSS {rppd}",
+             "VGN GN VSS 1.6",
              f"IX X VSS {current}",
              ".ends rgc_tia",
              "XDUT IN OUT VCC 0 rgc_tia",
-             "VOUT OUT 0 1.6",
              "VCC VCC 0 2.5",
-             "RIN IN 0 1k"]
+             "RIN IN 0 1k",
+             "ROUT OUT 0 1k"]
     if replica:
         lines.append(f"XRF_REPLICA 0 0 0 {rppd}")
     return "\n".join(lines + [f'.include "{REPO / "benches" / "tia_op.ctl"}"', ".end", ""])

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=C2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -39,66 +39,46 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CD_2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l147 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {follower and gain stage, Q3 as eight single-emitter devices} -100 250 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=OUT}
+T {follower and gain stage, Q3 of ten emitters} -100 250 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l23 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q3_1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l25 sig_type=std_logic lab=C3}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=Q3_2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l29 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l30 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=Q3_3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l33 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l34 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 400 0 0 {name=Q3_4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 520 370 0 1 {name=l37 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l38 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 520 430 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=Q3_5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l41 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=Q3_6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 720 370 0 1 {name=l45 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l46 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 720 430 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q3_7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l49 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l50 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 900 400 0 0 {name=Q3_8 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l53 sig_type=std_logic lab=C3}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l54 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1100 400 0 0 {name=Q3C model=npn13G2 spiceprefix=X Nx=2}
-C {devices/lab_pin.sym} 1120 370 0 1 {name=l57 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l57 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l58 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=l59 sig_type=std_logic lab=C3}
 C {devices/lab_pin.sym} 1120 400 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RC3 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 370 0 0 {name=l61 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1300 430 0 0 {name=l62 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 370 0 0 {name=l63 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l62 sig_type=std_logic lab=GN}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 370 0 0 {name=l63 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l64 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=X}
+T {output follower outside the loop, collector rppd bypassed by CB5} 1650 250 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 1700 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {devices/lab_pin.sym} 1720 370 0 1 {name=l163 sig_type=std_logic lab=C5}
+C {devices/lab_pin.sym} 1680 400 0 0 {name=l164 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1720 430 0 1 {name=l165 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1720 400 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=RC5 w=2e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 370 0 0 {name=l167 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1900 430 0 0 {name=l168 sig_type=std_logic lab=C5}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CB5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 370 0 0 {name=l169 sig_type=std_logic lab=C5}
+C {devices/lab_pin.sym} 2000 430 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R5S w=2e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l171 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {bias: Vbe over RR, mirrors and cascode stack} -100 650 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l67 sig_type=std_logic lab=CA1}
@@ -151,7 +131,7 @@ C {devices/lab_pin.sym} 420 1070 0 1 {name=l103 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l104 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l105 sig_type=std_logic lab=E4S}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=R4S w=2e-6 l=4.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=R4S w=2e-6 l=2.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l107 sig_type=std_logic lab=E4S}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 1100 0 0 {name=MPC model=sg13_hv_pmos spiceprefix=X w=20e-6 l=1e-6 ng=2 m=1}

@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} -150 30 0 0 {name=l10 sig_type=std_logic lab=0}
 C {devices/capa.sym} 200 0 0 0 {name=CL value=50f m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l12 sig_type=std_logic lab=0}
-C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=RF_REPLICA w=2e-6 l=3.6e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 350 0 0 0 {name=RF_REPLICA w=2e-6 l=4e-6 model=rppd body=0 spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 350 -30 0 0 {name=l13 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 350 30 0 0 {name=l14 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -400 120 0 0 {name=CONTROL only_toplevel=false value=".include $ROOT/benches/tia_op.ctl"}

@@ -21,8 +21,9 @@ NPNS = {
     "Q1":  (1, "X",    "B1",   "IN"),
     "Q2":  (2, "C2",   "IN",   "VSS"),
     "Q2C": (1, "B1",   "VCAS", "C2"),
-    "Q4":  (1, "OUT",  "X",    "B3"),
-    "Q3C": (2, "OUT",  "VCAS", "C3"),
+    "Q4":  (2, "GN",   "X",    "B3"),
+    "Q3C": (2, "GN",   "VCAS", "C3"),
+    "Q5":  (2, "C5",   "GN",   "OUT"),
     "QA":  (1, "CA1",  "NA",   "VSS"),
     "QAD": (1, "CA",   "CA",   "CA1"),
     "QB":  (1, "PG",   "CA",   "NA"),
@@ -34,7 +35,7 @@ NPNS = {
 
 # Units in parallel in one row: emitter count, units, collector, base, emitter
 ROWS_OF_UNITS = {
-    "Q3":  (1, 8, "C3", "B3", "VSS"),
+    "Q3":  (1, 10, "C3", "B3", "VSS"),
 }
 
 # Common-centroid pairs: Nx, units a half, half A's and half B's C, B, E
@@ -44,14 +45,16 @@ PAIRS = {
 
 # rppd arrays: w, segment l, segments, ratio, nets of each resistor
 RESISTORS = {
-    "RE":  (1.0, 4.6,  1, (1,),   [("IN", "VSS")]),
+    "RE":  (1.0, 5.0,  1, (1,),   [("IN", "VSS")]),
     "RC2": (1.0, 10.0, 1, (1,),   [("VCC", "B1")]),
     "RD":  (4.0, 4.5,  1, (1,),   [("B1", "D")]),
-    "RC3": (2.0, 5.0,  1, (1,),   [("VCC", "OUT")]),
-    "RF":  (2.0, 3.6,  1, (1,),   [("OUT", "X")]),
+    "RC3": (2.0, 5.0,  1, (1,),   [("VCC", "GN")]),
+    "RF":  (2.0, 4.0,  1, (1,),   [("GN", "X")]),
+    "RC5": (2.0, 7.0,  1, (1,),   [("VCC", "C5")]),
+    "R5S": (2.0, 15.0, 1, (1,),   [("OUT", "VSS")]),
     "RR":  (0.5, 23.0, 1, (1,),   [("NA", "VSS")]),
     "RNB": (1.0, 8.2,  1, (1,),   [("ENB", "VSS")]),
-    "R4S": (2.0, 4.1,  1, (1,),   [("E4S", "VSS")]),
+    "R4S": (2.0, 2.3,  1, (1,),   [("E4S", "VSS")]),
     "RX":  (1.0, 3.3,  1, (2, 3), [("EXD", "VSS"), ("EXM", "VSS")]),
 }
 
@@ -75,7 +78,8 @@ GROUPS = {
 
 # cap_cmim: w, l, top plate, bottom plate; CD is a mim_bank of one section
 CAPS = {
-    "CF":  (5.0,  5.0,  "OUT", "X"),
+    "CF":  (3.5,  3.5,  "GN",  "X"),
+    "CB5": (18.0, 18.0, "C5",  "VSS"),
     "CPX": (30.0, 30.0, "VCC", "PX"),
 }
 DAMPING = ("CD", 16.0, 16.0, (2,), "D", "VSS")
@@ -83,17 +87,17 @@ DAMPING = ("CD", 16.0, 16.0, (2,), "D", "VSS")
 # Rows from the top; the gap between parts and rows leaves room for routes
 ROWS = [
     ["PMOS"],
-    ["RD", "RC2", "Q2C", "MPXG", "CF", "RC3", "Q3C"],
-    ["RE", "Q2", "Q1", "Q4", "Q4S", "RF", "Q3"],
+    ["RD", "RC2", "Q2C", "MPXG", "CF", "RC3", "Q3C", "Q5", "RC5"],
+    ["RE", "Q2", "Q1", "Q4", "Q4S", "RF", "Q3", "R5S"],
     ["R4S", "QNB", "RNB", "QD1", "QD2", "QA", "QAD", "QB", "RR", "QXF", "RX"],
-    ["CD", "CPX"],
+    ["CD", "CPX", "CB5"],
 ]
 GAP = 3.0
 
 # Signal nets go first, shortest and most sensitive ahead of the rest, and
 # keep other nets one grid step further away than the spacing
-HALO  = ["IN", "X", "B1", "C2", "B3", "C3", "OUT"]
-ORDER = ["IN", "X", "B1", "C2", "B3", "C3", "OUT", "D", "VCAS", "PX", "XREF", "EXD", "EXM",
+HALO  = ["IN", "X", "B1", "C2", "B3", "C3", "GN", "OUT"]
+ORDER = ["IN", "X", "B1", "C2", "B3", "C3", "GN", "OUT", "C5", "D", "VCAS", "PX", "XREF", "EXD", "EXM",
          "PG", "CA", "CA1", "NA", "NB", "ENB", "E4S", "N1", "VCC", "VSS"]
 
 
