@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=C2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

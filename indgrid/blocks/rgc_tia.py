@@ -45,7 +45,7 @@ PAIRS = {
 
 # rppd arrays: w, segment l, segments, ratio, nets of each resistor
 RESISTORS = {
-    "RE":  (1.0, 5.0,  1, (1,),   [("IN", "VSS")]),
+    "RE":  (1.0, 4.6,  1, (1,),   [("IN", "VSS")]),
     "RC2": (1.0, 10.0, 1, (1,),   [("VCC", "B1")]),
     "RD":  (4.0, 4.5,  1, (1,),   [("B1", "D")]),
     "RC3": (2.0, 5.0,  1, (1,),   [("VCC", "GN")]),
