@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=3}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=C2}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -24,13 +24,13 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=C2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=4.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RE w=1e-6 l=4.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RC2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l15 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l16 sig_type=std_logic lab=B1}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=4.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD w=4e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l18 sig_type=std_logic lab=D}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CD_1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
@@ -39,13 +39,13 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CD_2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l147 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {follower and gain stage, Q3 of ten emitters} -100 250 0 0 0.4 0.4 {}
+T {follower and gain stage, Q3 of nine emitters} -100 250 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l23 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=9}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l25 sig_type=std_logic lab=C3}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l26 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1300 430 0 0 {name=l62 sig_type=std_logic lab=GN}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l63 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l64 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=X}
 T {output follower outside the loop, collector rppd bypassed by CB5} 1650 250 0 0 0.4 0.4 {}
@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 1720 370 0 1 {name=l163 sig_type=std_logic lab=C5}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l164 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1720 430 0 1 {name=l165 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=RC5 w=2e-6 l=7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=RC5 w=2e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1900 370 0 0 {name=l167 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l168 sig_type=std_logic lab=C5}
-C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CB5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CB5 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 370 0 0 {name=l169 sig_type=std_logic lab=C5}
 C {devices/lab_pin.sym} 2000 430 0 0 {name=l170 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R5S w=2e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 400 0 0 {name=R5S w=2e-6 l=17e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 370 0 0 {name=l171 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2100 430 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {bias: Vbe over RR, mirrors and cascode stack} -100 650 0 0 0.4 0.4 {}

@@ -19,7 +19,7 @@ PORTS = ("IN", "OUT", "VCC", "VSS")
 # npn13G2 units in their own rings: emitter count, collector, base, emitter
 NPNS = {
     "Q1":  (1, "X",    "B1",   "IN"),
-    "Q2":  (2, "C2",   "IN",   "VSS"),
+    "Q2":  (3, "C2",   "IN",   "VSS"),
     "Q2C": (1, "B1",   "VCAS", "C2"),
     "Q4":  (2, "GN",   "X",    "B3"),
     "Q3C": (2, "GN",   "VCAS", "C3"),
@@ -35,7 +35,7 @@ NPNS = {
 
 # Units in parallel in one row: emitter count, units, collector, base, emitter
 ROWS_OF_UNITS = {
-    "Q3":  (1, 10, "C3", "B3", "VSS"),
+    "Q3":  (1, 9, "C3", "B3", "VSS"),
 }
 
 # Common-centroid pairs: Nx, units a half, half A's and half B's C, B, E
@@ -45,13 +45,13 @@ PAIRS = {
 
 # rppd arrays: w, segment l, segments, ratio, nets of each resistor
 RESISTORS = {
-    "RE":  (1.0, 4.6,  1, (1,),   [("IN", "VSS")]),
+    "RE":  (1.0, 4.55, 1, (1,),   [("IN", "VSS")]),
     "RC2": (1.0, 10.0, 1, (1,),   [("VCC", "B1")]),
-    "RD":  (4.0, 4.5,  1, (1,),   [("B1", "D")]),
+    "RD":  (4.0, 5.5,  1, (1,),   [("B1", "D")]),
     "RC3": (2.0, 5.0,  1, (1,),   [("VCC", "GN")]),
     "RF":  (2.0, 4.0,  1, (1,),   [("GN", "X")]),
-    "RC5": (2.0, 7.0,  1, (1,),   [("VCC", "C5")]),
-    "R5S": (2.0, 15.0, 1, (1,),   [("OUT", "VSS")]),
+    "RC5": (2.0, 8.0,  1, (1,),   [("VCC", "C5")]),
+    "R5S": (2.0, 17.0, 1, (1,),   [("OUT", "VSS")]),
     "RR":  (0.5, 23.0, 1, (1,),   [("NA", "VSS")]),
     "RNB": (1.0, 8.2,  1, (1,),   [("ENB", "VSS")]),
     "R4S": (2.0, 2.3,  1, (1,),   [("E4S", "VSS")]),
@@ -78,8 +78,8 @@ GROUPS = {
 
 # cap_cmim: w, l, top plate, bottom plate; CD is a mim_bank of one section
 CAPS = {
-    "CF":  (3.5,  3.5,  "GN",  "X"),
-    "CB5": (18.0, 18.0, "C5",  "VSS"),
+    "CF":  (3.6,  3.6,  "GN",  "X"),
+    "CB5": (22.0, 22.0, "C5",  "VSS"),
     "CPX": (30.0, 30.0, "VCC", "PX"),
 }
 DAMPING = ("CD", 16.0, 16.0, (2,), "D", "VSS")
@@ -88,8 +88,8 @@ DAMPING = ("CD", 16.0, 16.0, (2,), "D", "VSS")
 ROWS = [
     ["PMOS"],
     ["RD", "RC2", "Q2C", "MPXG", "CF", "RC3", "Q3C", "Q5", "RC5"],
-    ["RE", "Q2", "Q1", "Q4", "Q4S", "RF", "Q3", "R5S"],
-    ["R4S", "QNB", "RNB", "QD1", "QD2", "QA", "QAD", "QB", "RR", "QXF", "RX"],
+    ["RE", "Q2", "Q1", "Q4", "Q4S", "RF", "Q3"],
+    ["R4S", "QNB", "RNB", "QD1", "QD2", "QA", "QAD", "QB", "RR", "QXF", "RX", "R5S"],
     ["CD", "CPX", "CB5"],
 ]
 GAP = 3.0
