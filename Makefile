@@ -51,7 +51,7 @@ feed-study: netlists
 margin-study: netlists
 	$(PYTHON) benches/tia_margin.py --out doc/tia_margin.md
 
-photo-study: netlists
+photo-study: netlists blocks-gds
 	$(PYTHON) benches/tia_photo.py --out doc/tia_photo.md
 
 fuse-plots: netlists

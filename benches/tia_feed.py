@@ -29,7 +29,8 @@ CELL    = "rgc_tia"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COMMAND = "python3 benches/tia_feed.py"
 
-# Instances of the product's feed of X, and the resistor that replaces them
+# Instances of the product's feed of X, and the resistor that replaces them.
+# A device drawn as parts keeps its name with _1, _2 and so on added.
 MOS_FEED = ("XMPX", "XMPXD", "XCPX", "XQXM", "XRXM", "XQXD", "XRXD", "XMPXR")
 RC1_NAME = "XRC1"
 RC1_LINE = "XRC1 VCC X VSS rppd w=2e-6 l={length}e-6 m=1 b=0"
@@ -104,8 +105,13 @@ def instance_nets(words):
     return plain[:-1]
 
 
+def feed_device(name, devices):
+    """The device of the list that an instance is, by its name or its name with a part number; None."""
+    return next((device for device in devices if re.fullmatch(rf"{re.escape(device)}(_\d+)?", name, re.I)), None)
+
+
 def variant(text, length_um):
-    """The core netlist with the six instances of the MOS feed replaced by RC1 of the given length."""
+    """The core netlist with every instance of the MOS feed replaced by RC1 of the given length."""
     lines = text.split("\n")
     groups = statements(lines)
     words = [statement_words(lines, group) for group in groups]
@@ -124,21 +130,23 @@ def variant(text, length_um):
     body = [number for number in range(first + 1, closing) if words[number] and not words[number][0].startswith("*")]
 
     # the feed's statements
-    found = {}
+    found, names = {}, set()
     for number in body:
         name = words[number][0].upper()
         if name == RC1_NAME:
             raise StudyError(f"{CELL} already holds {RC1_NAME}")
-        if name in MOS_FEED:
-            if name in found:
+        device = feed_device(name, MOS_FEED)
+        if device:
+            if name in names:
                 raise StudyError(f"{CELL} holds {name} twice")
-            found[name] = number
-    missing = [name for name in MOS_FEED if name not in found]
+            names.add(name)
+            found.setdefault(device, []).append(number)
+    missing = [device for device in MOS_FEED if device not in found]
     if missing:
         raise StudyError(f"{CELL} has no {', '.join(missing)}")
 
     # no net that the feed touched may be left on one pin
-    removed = set(found.values())
+    removed = {number for numbers in found.values() for number in numbers}
     resistor = RC1_LINE.format(length=f"{length_um:g}")
     pins = {}
     for statement in [words[number] for number in body if number not in removed] + [resistor.split()]:
@@ -152,7 +160,7 @@ def variant(text, length_um):
     # RC1 stands where XMPX stood
     written = []
     for number, group in enumerate(groups):
-        if number == found[MOS_FEED[0]]:
+        if number == found[MOS_FEED[0]][0]:
             written.append(resistor)
         elif number not in removed:
             written += [lines[line] for line in group]
@@ -201,6 +209,7 @@ def configuration(source, feed):
     for bench in (benches["ac"], benches["op"], capacitance):
         lines += toml_table("[[bench]]", bench)
     lines += toml_table("[[spec]]", rows["rf_current"])
+    lines += toml_table("[spice]", {"init": ["set num_threads=1"]})
     return "\n".join(lines)
 
 
@@ -218,7 +227,8 @@ def simulate(feed, bench, corner=None):
         command += ["--corner", corner]
     log = ROOT / FOLDER / f"{config.stem}.{bench}.log"
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise StudyError("signoff is not installed") from None
     log.write_text(done.stdout + done.stderr)
@@ -374,12 +384,12 @@ def split_feed(cells, names):
         raise StudyError(f"{CELL} has the ports {' '.join(ports)}, not {' '.join(TOP_NETS)}")
 
     wanted = [name.lower() for name in names]
-    feed = [words for _, words in body if words[0] in wanted]
-    rest = [words for _, words in body if words[0] not in wanted]
-    lacking = [name for name in wanted if name not in [words[0] for words in feed]]
+    feed = [words for _, words in body if feed_device(words[0], wanted)]
+    rest = [words for _, words in body if not feed_device(words[0], wanted)]
+    lacking = [name for name in wanted if not any(feed_device(words[0], [name]) for words in feed)]
     if lacking:
         raise StudyError(f"{CELL} has no {', '.join(lacking)}")
-    if len(feed) != len(wanted):
+    if len({words[0] for words in feed}) != len(feed):
         raise StudyError(f"{CELL} holds an instance of the feed twice")
     if any(not words[0].startswith("x") for words in feed + rest):
         raise StudyError(f"{CELL} holds a line that is no subcircuit instance")
@@ -496,7 +506,8 @@ def document(tables, length, runs, command):
             f"in {runs} runs of the op bench. The figures come from signoff sim of the ac, op and xcap benches of "
             f"{config_path('mpx')} and {config_path('rc1')}, which copy the ac and op benches of {CONFIG}. "
             "The xcap bench holds the feed alone with every net that it shares with the core at the corner's "
-            "operating point, and gives the imaginary part of the admittance at X over 2 pi f.")
+            "operating point, and gives the imaginary part of the admittance at X over 2 pi f. The figure "
+            "i_rf_ua is the DC current in Rf from the gain node GN to X, and ic_q3_ua the collector current of Q3.")
     lines = [f"Generated by benches/tia_feed.py with `{command}` at commit {revision.commit(ROOT)}. Do not edit this file.",
              "", *textwrap.wrap(text, 100), "",
              "| " + " | ".join(heads) + " |",

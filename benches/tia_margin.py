@@ -36,31 +36,40 @@ KIT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 # Layout estimates
 # ----------------------------------------------------------------------------
 
-# Extracted wiring capacitance of the signed-off layout, doc/tia.rst 5.7, in fF
-EXTRACTED_FF = (("IN",    5.6),
-                ("X",    14.1),
-                ("B1",    7.1),
-                ("C2",    5.0),
-                ("B3",   18.6),
-                ("C3",   13.0),
-                ("OUT",  10.6),
-                ("VCAS", 17.4))
+# Extracted wiring capacitance of the first core's layout, signed off for issue
+# 5, doc/tia.rst 5.7, as (net of that layout, net of today's core, fF). That
+# core had no output follower, so the net extracted as OUT was its gain node
+# and goes on GN.
+EXTRACTED_FF = (("IN",   "IN",    5.6),
+                ("X",    "X",    14.1),
+                ("B1",   "B1",    7.1),
+                ("C2",   "C2",    5.0),
+                ("B3",   "B3",   18.6),
+                ("C3",   "C3",   13.0),
+                ("OUT",  "GN",   10.6),
+                ("VCAS", "VCAS", 17.4))
 REDESIGN = 1.3
 
-# The plan's table, architecture section 4.4, as (node, net, fF). The core
-# has no gain node of its own yet: Rf, Cf, RC3, Q3C and Q4 meet at OUT, which
-# is also the pin, so the gain node's 15 fF and the pin's 15 fF both go there.
+# The pin OUT has no extracted value, so it takes the plan's value of
+# architecture section 4.4 as it stands, without the 30 %.
+PIN_FF = ("OUT", "OUT", 15.0)
+
+# The plan's table, architecture section 4.4, as (node, net, fF)
 PLAN_FF = (("IN",        "IN",  15.0),
            ("X",         "X",   10.0),
            ("B1",        "B1",   5.0),
            ("B3",        "B3",   5.0),
            ("C3",        "C3",   5.0),
-           ("gain node", "OUT", 15.0),
+           ("gain node", "GN",  15.0),
            ("OUT",       "OUT", 15.0))
 
+# Each capacitor as (node, net, fF, source)
+EXTRACTION = "extraction"
+PLAN       = "plan"
 ESTIMATES = {
-    "layout": [(net, net, round(value * REDESIGN, 6)) for net, value in EXTRACTED_FF],
-    "plan":   list(PLAN_FF),
+    "layout": [(net, net, round(value * REDESIGN, 6), EXTRACTION) for _, net, value in EXTRACTED_FF]
+              + [(*PIN_FF, PLAN)],
+    "plan":   [(*row, PLAN) for row in PLAN_FF],
 }
 CAPACITOR = "CEST_{node}"
 GROUND    = "VSS"
@@ -71,8 +80,8 @@ GROUND    = "VSS"
 
 # Drawn feedback pair of the schematic, lengths in um
 RF_WIDTH   = 2.0
-RF_LENGTH  = 3.6
-CF_SIDE    = 5.0
+RF_LENGTH  = 4.0
+CF_SIDE    = 3.6
 RF_LINE    = re.compile(r"(?i)^(XRF\s+\S+\s+\S+\s+\S+\s+rppd\s+w=)(\S+)(\s+l=)(\S+)(\s.*)?$")
 CF_LINE    = re.compile(r"(?i)^(XCF\s+\S+\s+\S+\s+cap_cmim\s+w=)(\S+)(\s+l=)(\S+)(\s.*)?$")
 
@@ -182,7 +191,7 @@ def study_netlist(text, capacitors, rf_length, cf_side):
     nets = {word.upper() for number in body for word in lines[number].split()[1:] if "=" not in word}
     names = {lines[number].split()[0].upper() for number in body}
     added = []
-    for node, net, femtofarads in capacitors:
+    for node, net, femtofarads, _ in capacitors:
         name = CAPACITOR.format(node=re.sub(r"\W", "", node.upper()))
         if net.upper() not in nets:
             raise StudyError(f"{CELL} has no net {net}")
@@ -440,6 +449,22 @@ def markdown(heads, rows):
     return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def estimate_table(estimate):
+    """Heads and rows of an estimate's capacitors, each with the extracted net and value it comes from."""
+    if estimate == "plan":
+        return (["Node of the plan", "Net", "Added to VSS, fF"],
+                [[node, net, f"{femtofarads:g}"] for node, net, femtofarads, _ in ESTIMATES[estimate]])
+    extracted = {net: (name, value) for name, net, value in EXTRACTED_FF}
+    rows = []
+    for _, net, femtofarads, source in ESTIMATES[estimate]:
+        if source == EXTRACTION:
+            name, value = extracted[net]
+            rows.append([net, name, f"{value:g}", f"{femtofarads:.2f}", "extraction plus 30 %"])
+        else:
+            rows.append([net, "none", "none", f"{femtofarads:.2f}", "plan, section 4.4"])
+    return ["Net", "Extracted as", "Extracted, fF", "Added to VSS, fF", "Source"], rows
+
+
 def case_rows(table, bounds):
     """Corner rows, then the worst with its corner and its margin to the limit and to the aim."""
     rows = [[corner] + [shown(table[corner][figure], decimals) for figure, _, _, decimals, _ in COLUMNS]
@@ -485,21 +510,21 @@ def document(estimate, codes, drawn, tables, bounds, command):
               f"adds the layout estimate as capacitors from the named nets to VSS. The estimate is a study "
               f"condition and is never in the product.")
     if estimate == "layout":
-        paragraph("The estimate is the extracted wiring capacitance of each signal net of the signed-off layout "
-                  "(doc/tia.rst, section 5.7), to the supplies and to other nets together, with 30 % added for "
-                  "what a redesign adds. As issue 15 asks, it replaces the plan's table of architecture "
-                  "section 4.4. The table below lists it.")
-        rows = [[net, f"{value:g}", f"{added:.2f}"] for (net, value), (_, _, added) in zip(EXTRACTED_FF,
-                                                                                         ESTIMATES[estimate])]
-        lines += markdown(["Net", "Extracted, fF", "Added to VSS, fF"], rows) + [""]
+        paragraph("The estimate is the extracted wiring capacitance of each signal net of the first core's "
+                  "layout, signed off for issue 5 (doc/tia.rst, section 5.7), to the supplies and to other nets "
+                  "together, with 30 % added for what a redesign adds. As issue 15 asks, it replaces the plan's "
+                  "table of architecture section 4.4. That core had no output follower, and the net extracted "
+                  "there as OUT was its gain node, where Rf, Cf, RC3, Q3C and Q4 met. Its value therefore goes on "
+                  "the gain node GN of today's core.")
+        paragraph("The pin OUT, now the emitter of the follower Q5, has no extracted value from that layout. It "
+                  f"takes the plan's {PIN_FF[2]:g} fF of architecture section 4.4 as it stands, without the 30 %. "
+                  "The table below lists the capacitors and the source of each.")
     else:
         paragraph("The estimate is the plan's table of architecture section 4.4, which the extracted "
-                  "capacitance replaces for issue 15; it is run here for comparison. Today's core has no gain "
-                  "node of its own: Rf, Cf, RC3, Q3C and Q4 meet at OUT, which is also the pin. The gain node's "
-                  "15 fF and the pin's 15 fF are therefore both added on OUT, 30 fF in all. The table below "
-                  "lists the capacitors.")
-        rows = [[node, net, f"{value:g}"] for node, net, value in ESTIMATES[estimate]]
-        lines += markdown(["Node of the plan", "Net", "Added to VSS, fF"], rows) + [""]
+                  "capacitance replaces for issue 15. It is run here for comparison. The gain node's 15 fF goes "
+                  "on GN, where Rf, Cf, RC3, Q3C, Q4 and the base of Q5 meet, and the pin's 15 fF on OUT, the "
+                  "emitter of Q5. The table below lists the capacitors.")
+    lines += markdown(*estimate_table(estimate)) + [""]
 
     # codes
     product = drawn["rf_ohm"] * drawn["cf_ff"]
@@ -610,7 +635,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tia_margin")
     parser.add_argument("--out", type=Path, default=Path("doc/tia_margin.md"), help="Markdown file to write")
     parser.add_argument("--estimate", choices=sorted(ESTIMATES), default="layout",
-                        help="layout: extracted capacitance plus 30 %% (default); plan: architecture section 4.4")
+                        help="layout: extracted capacitance plus 30 %%, the pin from the plan (default); "
+                             "plan: architecture section 4.4")
     arguments = parser.parse_args(argv)
     try:
         study(arguments.out, arguments.estimate, " ".join([COMMAND, *argv]))

@@ -171,7 +171,7 @@ def limits(table):
 def simulate(polarity, corner):
     """Every current of the list at one corner and polarity with signoff sim, one ngspice run at a time."""
     out = run_folder(polarity, corner)
-    command = ["signoff", "sim", str(SCRATCH), BENCH, "--schematic", "--samples", "0", "--corner", corner,
+    command = ["signoff", "sim", str(SCRATCH), BENCH, "--samples", "0", "--corner", corner,
                "--at", f"{PARAMETER}={','.join(parameter_values(polarity))}", "-j", "1", "--out", str(out)]
     log = ROOT / FOLDER / f"{job_name(polarity, corner)}.log"
     try:
@@ -328,13 +328,14 @@ def document(tables, bounds, command):
     listed = ", ".join(f"{current:g}" for current in CURRENTS_UA)
     lines += ["## 1. Conditions", ""]
     paragraph(f"Each step runs the deck of the ac bench of {CONFIG}, with its control script benches/tia_ac.ctl, "
-              f"on the schematic netlist of rgc_tia, with `signoff sim --schematic --corner C --samples 0 --at "
+              f"on the netlist that signoff extracts from the layout of rgc_tia, with `signoff sim --corner C "
+              f"--samples 0 --at "
               f"{PARAMETER}=...` and one ngspice thread a run. The study's copy of the deck differs only in the "
               f"DC value of IIN, which the parameter {PARAMETER} sets beside the unchanged AC test current. The "
               f"operating point, and with it the figures of power and vce, is therefore that at the "
               f"photocurrent. benches/tia_ac.py reads the figures from each run folder.")
-    paragraph("The schematic has no wiring capacitance, and the rows are signed off on the extracted layout "
-              "(doc/tia.rst, section 1), so these figures are those of the schematic alone.")
+    paragraph("The extracted netlist is the one on which the rows are signed off (doc/tia.rst, section 1). "
+              "It holds the wiring capacitance and no wiring resistance.")
     paragraph("The specification's photodiode is drawn from IN to ground, so its DC current leaves IN. This "
               "polarity is called out of IN, and the opposite one into IN. Each polarity steps through "
               f"{listed} uA at each of the five corners.")

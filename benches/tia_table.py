@@ -172,7 +172,7 @@ def document(node_rows, device_rows, supply_rows, folder, command):
         "of every npn13G2.",
         "",
         *table("Table 2. npn13G2 bias", ("Device", "Figure", *CORNERS), device_rows),
-        "Table 3 gives the supply current and power, and the DC current in Rf from OUT to X.",
+        "Table 3 gives the supply current and power, and the DC current in Rf from the gain node GN to X.",
         "",
         *table("Table 3. Supply and Rf", ("Figure", *CORNERS), supply_rows),
     ])

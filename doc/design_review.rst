@@ -23,7 +23,11 @@ the extracted layout, scratch runs that loaded the schematic or the
 extracted netlist with changed capacitance, the tests of the router and
 the parts, and reading the kit's technology LEF. Rows 42 to 46 were found
 while the schematic of ``fuse_read`` was designed in issue 10, by scratch
-runs of its read bench at the five corners and over mismatch. Each row gives the
+runs of its read bench at the five corners and over mismatch. Rows 47 to
+59 take up entries 17 to 29 of the review of the revised core plan, and
+rows 60 to 62 were found while the faster core was designed in issue 15,
+by scratch runs with the layout estimate and sign-off runs of the
+extracted layout. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -630,3 +634,136 @@ The table below gives one row for each finding.
      - Every run of ``signoff run signoff/fuse.toml``.
      - None in the runs of the sign-off at 8383e99. Nothing shows that
        none can occur.
+   * - 47
+     - Review entry 17. With the layout estimate the first core fell to
+       14.48 GHz and 15.68 ps at slow_hot.
+     - high
+     - The core of issue 15: an output follower Q5 outside the loop, Q4
+       of two emitters at about twice the current, Q3 as one device of nine
+       emitters, Cf of 3.6 um.
+     - ``make margin-study`` (``doc/tia_margin.md``) and the sign-off run
+       of the extracted layout, section 1 of ``doc/tia.rst``.
+     - Exists.
+   * - 48
+     - Review entry 18. A fixed Cf peaks 1.82 dB and gives 11.19 ps at the
+       lowest-Rf code of a switch-free trim.
+     - high
+     - Each leg carries its own cap_cmim so that Rf times Cf holds at
+       every code. The margin study's codes already hold it.
+     - The ``*_codes`` rows (issue 16).
+     - Not built yet.
+   * - 49
+     - Review entry 19. Switches of 6 and 12 um cost about 2 GHz and 7 to
+       9 ps wherever they sit.
+     - high
+     - None proven yet. The faster core is the first step.
+     - The ``*_codes`` and ``trim_*`` rows (issue 16).
+     - Not built yet.
+   * - 50
+     - Review entry 20. The switch resistance spreads the span from 1.95
+       to 2.41 dB and gives a greatest step of 0.85 dB.
+     - medium
+     - Leg weights set for equal steps at the worst corner.
+     - ``trim_span`` and ``trim_step_max`` (issue 16).
+     - Not built yet.
+   * - 51
+     - Review entry 21. Rf and Cf cannot be taken from the follower's
+       emitter, because the gain node would need one Vbe more than X.
+     - medium
+     - Q5 drives only the pin. Rf and Cf stay at GN.
+     - The DC table ``doc/tia_dc.rst`` at five corners.
+     - Exists.
+   * - 52
+     - Review entry 22. Q5's self-heating adds up to 17 ps of group delay
+       between 10 and 30 MHz.
+     - medium
+     - Q5's collector has an rppd of 2 by 8 um, bypassed to VSS by a
+       22 by 22 um cap_cmim above the thermal corner, and its sink is an
+       rppd of 2 by 17 um, so that the dissipation changes little with the
+       output level near the slow corners (section 9 of ``doc/tia.rst``).
+     - The gd rows on the extracted netlist, and the photocurrent study.
+     - Exists.
+   * - 53
+     - Review entry 23. Crossed corners fail gd and bw.
+     - high
+     - The crossing study of issue 19.
+     - ``part:study:crossings`` in ``signoff/pending``.
+     - Not built yet.
+   * - 54
+     - Review entry 24. A DC photocurrent into IN starves Q1.
+     - medium
+     - None in the specification. The datasheet states the photocurrent up
+       to which every row holds.
+     - ``make photo-study`` (``doc/tia_photo.md``).
+     - Exists.
+   * - 55
+     - Review entry 25. The lever table left out most of the estimate, and
+       the gain node had none.
+     - high
+     - The margin study adds the whole estimate, with GN and the pin
+       apart.
+     - ``make margin-study``.
+     - Exists.
+   * - 56
+     - Review entry 26. A switch at the gain-node end fails four rows.
+     - high
+     - First recorded trim attempt. The RF-switch bias and a trim outside
+       the loop are the next candidates.
+     - The ``*_codes`` and ``trim_*`` rows (issue 16).
+     - Not built yet.
+   * - 57
+     - Review entry 27. No leg weighting meets trim_step_max when the span
+       moves with the corner.
+     - medium
+     - The switch is sized from the span ratio first.
+     - ``trim_span`` and ``trim_step_max`` (issue 16).
+     - Not built yet.
+   * - 58
+     - Review entry 28. A collector resistor and a resistor sink hold Q5's
+       dissipation steady at one output level only.
+     - medium
+     - No full fix. A bootstrapped collector, a PMOS source follower from
+       OUT holding C5 one Vsg above the output with a current-source sink,
+       was tried in scratch runs. The sg13_hv_pmos needs 1.2 to 1.4 V of
+       Vsg, which leaves its feed in the triode region at 2.375 V, and
+       bandwidth fell to 11 to 14 GHz. The resistor pair was kept, with
+       the collector bypassed above the thermal corner.
+     - The gd rows at five corners, and gd and Vce in the photocurrent
+       study.
+     - Exists. The balance is not exact at any corner.
+   * - 59
+     - Review entry 29. The specification's photodiode draws its DC current
+       out of IN, which starves Q3.
+     - medium
+     - The datasheet states the polarity, and the photocurrent study
+       sweeps both.
+     - ``make photo-study``.
+     - Exists.
+   * - 60
+     - Extraction merges the parallel units of Q3 into one npn13G2 of
+       their summed Nx, which has one thermal node. Six units drawn apart
+       in the schematic gave 3 to 8 ps of group delay with the estimate,
+       and the extracted netlist of the same layout 12.6 to 19.6 ps.
+     - high: gd missed at every corner after extraction
+     - The schematic draws Q3 as one device of Nx 9, as extraction sees
+       it, and Q4 of two emitters sets the thermal balance of Q3 and Q4
+       against the gain node.
+     - The gd rows on the extracted netlist.
+     - Exists.
+   * - 61
+     - The follower's collector rppd without a bypass gave 15 ps of group
+       delay at slow_hot. The load current through the collector moves C5,
+       which reaches GN through Q5's base-collector capacitance.
+     - medium
+     - CB5 from C5 to VSS, now 22 by 22 um.
+     - The gd rows.
+     - Exists.
+   * - 62
+     - The core's compensation counts on wiring capacitance. With Cf of
+       3.6 um the schematic alone gives 13.68 GHz at slow_hot (section 1.3 of
+       ``doc/tia.rst``).
+     - medium: the schematic alone does not meet bw
+     - None. The specification is judged on the extracted layout. Cf was
+       chosen for the range from no wiring to the layout estimate.
+     - The sign-off run of the extracted layout.
+     - Listed in ``doc/tia.rst``, section 11.

@@ -8,8 +8,9 @@ indgrid RGC TIA core
 signed off on the netlist that Magic extracts from its layout, with wiring
 capacitance and no wiring resistance. The table below gives the rows of
 signoff/tia.limits.toml as measured by ``signoff run signoff/tia.toml`` at
-commit d2a7035, at the five corners and over 30 mismatch samples at tt.
-The margin is the distance of the worst value from its limit.
+commit 18aef2e, at the five corners and over 30 mismatch samples at tt.
+The margin is the distance of the worst value from its limit. For the
+mismatch rows the table gives the worst sample against the limit.
 
 .. list-table::
    :header-rows: 1
@@ -22,98 +23,98 @@ The margin is the distance of the worst value from its limit.
      - Status
    * - zt
      - 50 dBOhm or more
-     - 52.32 dBOhm
+     - 52.73 dBOhm
      - fast_hot
-     - 2.32 dB
+     - 2.73 dB
      - met
    * - bw
      - 15 GHz or more
-     - 15.13 GHz
-     - slow_hot
-     - 0.13 GHz
+     - 16.32 GHz
+     - slow_cold
+     - 1.32 GHz
      - met
    * - noise
      - 25 pA/rtHz or less
-     - 20.57 pA/rtHz
+     - 19.13 pA/rtHz
      - slow_hot
-     - 4.43 pA/rtHz
+     - 5.87 pA/rtHz
      - met
    * - peaking
      - 1.5 dB or less
-     - 0.15 dB
-     - fast_hot
-     - 1.35 dB
+     - 0.008 dB
+     - fast_cold
+     - 1.49 dB
      - met
    * - gd
      - 10 ps or less
-     - 9.46 ps
-     - slow_cold
-     - 0.54 ps
+     - 5.68 ps
+     - fast_hot
+     - 4.32 ps
      - met
    * - power
      - 10 mW or less
-     - 8.59 mW
+     - 9.65 mW
      - fast_hot
-     - 1.41 mW
+     - 0.35 mW
      - met
    * - vce
      - 1.6 V or less
-     - 1.04 V
+     - 1.53 V
      - fast_hot
-     - 0.56 V
+     - 0.07 V
      - met
    * - area
      - 40000 um2 or less
-     - 20770 um2
+     - 22527 um2
      - bounding box
-     - 19230 um2
+     - 17473 um2
      - met
    * - zt_mc
      - 50 dBOhm or more
-     - 52.91 dBOhm
-     - tt, sample 10
-     - 2.91 dB
+     - 53.34 dBOhm
+     - tt
+     - 3.34 dB
      - met
    * - bw_mc
      - 15 GHz or more
-     - 19.51 GHz
-     - tt, sample 28
-     - 4.51 GHz
+     - 20.63 GHz
+     - tt
+     - 5.63 GHz
      - met
    * - noise_mc
      - 25 pA/rtHz or less
-     - 17.56 pA/rtHz
-     - tt, sample 2
-     - 7.44 pA/rtHz
+     - 15.83 pA/rtHz
+     - tt
+     - 9.17 pA/rtHz
      - met
    * - peaking_mc
      - 1.5 dB or less
-     - 0.003 dB
-     - tt, sample 10
-     - 1.50 dB
+     - 0.010 dB
+     - tt
+     - 1.49 dB
      - met
    * - gd_mc
      - 10 ps or less
-     - 8.38 ps
-     - tt, sample 10
-     - 1.62 ps
+     - 7.42 ps
+     - tt
+     - 2.58 ps
      - met
    * - power_mc
      - 10 mW or less
-     - 6.65 mW
-     - tt, sample 1
-     - 3.35 mW
+     - 7.69 mW
+     - tt
+     - 2.31 mW
      - met
    * - rf_current (stretch)
      - -20 to 20 uA
-     - 14.83 uA
-     - slow_cold
-     - 5.17 uA
+     - -17.03 uA
+     - fast_hot
+     - 2.97 uA
      - met
 
 1.2 The codes and trim rows need the trim legs and their benches, which
-come with the trim, so those eight rows are not measured and stay on
-``signoff/pending``. The stretch rows gm_boost, gm_boost_bw and
+come with the trim (issue 16), so those eight rows are not measured and
+stay on ``signoff/pending``. The stretch rows gm_boost, gm_boost_bw and
 packaged_bw have no bench yet. DRC, LVS and extraction passed in the same
 run, and the three planted faults of section 10 were each caught. The run
 ended SIGNOFF OPEN, with only the codes and trim rows open.
@@ -137,61 +138,61 @@ commit.
      - power, mW
      - Rf current, uA
    * - tt
-     - 52.98
-     - 20.48
-     - 21.52
-     - 17.10
-     - 0.000
-     - 7.09
-     - 8.65
-     - 6.51
-     - -3.7
-   * - slow_hot
-     - 53.55
-     - 15.13
-     - 16.02
-     - 20.57
-     - 0.000
-     - 8.81
-     - 9.35
-     - 5.33
-     - 2.3
-   * - slow_cold
-     - 53.40
-     - 15.24
-     - 15.31
-     - 16.37
-     - 0.001
-     - 9.46
-     - 11.97
-     - 4.79
-     - 14.8
-   * - fast_cold
-     - 52.33
-     - 28.27
-     - 28.21
-     - 13.85
-     - 0.002
-     - 7.72
-     - 8.80
-     - 7.92
-     - -10.5
-   * - fast_hot
-     - 52.32
-     - 24.37
-     - 26.16
-     - 17.74
-     - 0.151
+     - 53.43
+     - 22.36
+     - 17.95
+     - 15.68
+     - 0.004
+     - 3.71
      - 5.31
-     - 6.50
-     - 8.59
-     - -10.8
+     - 7.48
+     - -7.5
+   * - slow_hot
+     - 53.96
+     - 16.36
+     - 13.68
+     - 19.13
+     - 0.001
+     - 4.61
+     - 8.08
+     - 6.12
+     - -3.0
+   * - slow_cold
+     - 53.73
+     - 16.32
+     - 15.36
+     - 15.06
+     - 0.001
+     - 3.78
+     - 6.76
+     - 5.69
+     - 12.5
+   * - fast_cold
+     - 52.85
+     - 30.26
+     - 22.18
+     - 12.72
+     - 0.008
+     - 5.20
+     - 4.55
+     - 9.11
+     - -11.8
+   * - fast_hot
+     - 52.73
+     - 25.51
+     - 19.70
+     - 16.31
+     - 0.008
+     - 5.68
+     - 5.56
+     - 9.65
+     - -17.0
 
-1.4 The schematic alone misses the gd row at slow_cold (11.97 ps). Cf was
-sized on the extracted netlist (section 5.5), and at every corner the
-extracted layout shows less group delay than the schematic, because its
-wiring capacitance changes the damping of the two loops. The rows hold the
-extracted layout, not the schematic.
+1.4 The schematic alone misses the bw row at slow_hot (13.68 GHz). Cf
+was chosen for the whole range from no wiring at all to the layout
+estimate of section 12, and the compensation of the core counts on the
+capacitance of its wiring. The rows hold on the extracted layout, not on
+the schematic.
 
 2. Operation
 ============
@@ -206,19 +207,33 @@ current. Q2 is not degenerated.
 
 2.2 The collector of Q1 feeds node X. The emitter follower Q4 shifts X down
 one Vbe to B3, the base of the gain stage Q3, which is cascoded by Q3C and
-loaded by RC3. Rf and Cf close the shunt feedback from OUT to X, so the
-transimpedance is set by Rf.
+loaded by RC3. The collectors of Q3C and Q4 meet at the gain node GN. Rf
+and Cf close the shunt feedback from GN to X, so the transimpedance is set
+by Rf.
 
-2.3 The local loop is damped by RD and CD in series from B1 to ground. They
+2.3 The emitter follower Q5 outside the loop drives the pin OUT and its
+load, so that the 50 fF of the specification's load and the wiring of the
+pin no longer sit on GN. Its sink is the rppd R5S to VSS. Its collector
+C5 sits below VCC by the drop across the rppd RC5 and is bypassed to VSS
+by the cap_cmim CB5. Rf and Cf cannot be taken from OUT, because GN would
+then need one Vbe more than X (design review row 51).
+
+2.4 The local loop is damped by RD and CD in series from B1 to ground. They
 draw no DC current and lower the loop gain above a few hundred MHz.
 
-2.4 The bias reference sets the current of RR to the Vbe of QA over RR. Its
+2.5 The bias reference sets the current of RR to the Vbe of QA over RR. Its
 PMOS mirror feeds the follower's current sink Q4S, the cascode stack QD1
 and QD2 that biases Q2C and Q3C, and the feed of X. X is fed by MPX, which
 mirrors the reference through the npn pair QXD and QXM and through MPXD,
 so that the feed follows Q1's current, which is Vbe2 over RE. The currents
 of Q2 and Q3 are set by the drops across RC2 and RC3, which the two loops
 pin.
+
+2.6 The photodiode of the specification's test condition is drawn from IN
+to ground, so its cathode is at IN and its DC current leaves IN. Q1 then
+carries more than the feed of X, and the difference comes from GN through
+Rf and starves Q3. Section 13 gives the average DC photocurrent up to which
+every row holds, in both polarities.
 
 3. Ports
 ========
@@ -238,7 +253,7 @@ legs.
      - Photodiode current, into the emitter of Q1, at about one Vbe
    * - OUT
      - output
-     - Output voltage, 1.50 to 1.75 V at no input over the corners
+     - Output voltage of the follower Q5, one Vbe below GN
        (``doc/tia_dc.rst``)
    * - VCC
      - supply
@@ -270,34 +285,39 @@ that draws each device (section 5).
      - one unit in its own ring
    * - Q2, Q2C
      - npn13G2
-     - Nx 2, Nx 1
+     - Nx 3, Nx 1
      - Local feedback and its cascode
      - one unit each in its own ring
    * - RE, RC2
      - rppd
-     - 1 by 4.6 um, 1 by 10 um
+     - 1 by 4.55 um, 1 by 10 um
      - Input bias, local loop load
      - rppd_array, one resistor each
    * - RD, CD_1, CD_2
      - rppd, cap_cmim
-     - 4 by 4.5 um, two of 16 by 16 um
+     - 4 by 5.5 um, two of 16 by 16 um
      - Damping of the local loop
      - rppd_array, mim_bank of one section
    * - Q4
      - npn13G2
-     - Nx 1, collector at OUT
+     - Nx 2, collector at GN
      - Level shift from X to B3
      - one unit in its own ring
-   * - Q3_1 to Q3_8, Q3C
+   * - Q3, Q3C
      - npn13G2
-     - eight of Nx 1, Nx 2
+     - Nx 9, Nx 2
      - Gain stage and its cascode
-     - a row of eight units in one ring, one unit
+     - a row of nine units of Nx 1 in one ring, one unit
    * - RC3, RF, CF
      - rppd, rppd, cap_cmim
-     - 2 by 5 um, 2 by 3.6 um, 5 by 5 um
+     - 2 by 5 um, 2 by 4 um, 3.6 by 3.6 um
      - Gain stage load, feedback
      - rppd_array each, one cap_cmim
+   * - Q5, RC5, CB5, R5S
+     - npn13G2, rppd, cap_cmim, rppd
+     - Nx 2, 2 by 8 um, 22 by 22 um, 2 by 17 um
+     - Output follower, its collector load and bypass, its sink
+     - one unit in its own ring, rppd_array each, one cap_cmim
    * - QA, QAD, QB, RR
      - npn13G2, rppd
      - Nx 1, 0.5 by 23 um
@@ -320,7 +340,7 @@ that draws each device (section 5).
      - the same n-well
    * - QNB, RNB, Q4S, R4S
      - npn13G2, rppd
-     - Nx 1 and Nx 6, 1 by 8.2 um and 2 by 4.1 um
+     - Nx 1 and Nx 6, 1 by 8.2 um and 2 by 2.3 um
      - Current sink of Q4
      - units in own rings, rppd_array each
    * - QD1, QD2
@@ -344,17 +364,9 @@ that draws each device (section 5).
      - Feed of X and its gate bypass
      - MPXD in the bias n-well, MPX in an n-well of its own, one cap_cmim
 
-4.2 Three parts of the first schematic were recast so that each device
-maps onto the primitive that draws it. QXD and QXM became two units each
-for hbt_pair. RXD and RXM became two and three segments of one length for
-rppd_array, whose fixed 2 to 3 ratio needed segments of 3.3 um to keep the
-feed of X tracking Q1. CD became two units for mim_bank, whose least legal
-bank is two units of 16 by 16 um, and RD was lengthened from 4 to 4.5 um
-to win back the bandwidth that the larger CD cost. On the schematic these
-changes moved bw at slow_hot from 16.76 to 17.09 GHz and gd from 5.57 ps
-(slow_hot) to 6.72 ps (slow_cold), in scratch runs of this work that were
-not kept. Cf was then enlarged from 4.5 to 5 um on the extracted netlist
-(section 5.5).
+4.2 Q3 is drawn in the schematic as one device of Nx 9, because
+extraction merges the nine units of the layout into one npn13G2 of Nx 9,
+which has one thermal node (section 9). LVS matches the two.
 
 5. Layout
 =========
@@ -369,7 +381,7 @@ labels every routed net in the top cell. ``make gds`` writes
 
 5.2 The parts are placed in five rows from the top, left-aligned, with
 3 um between parts and between rows, as the table below lists. The signal
-devices share rows two and three, so that X, OUT, B3 and C3 stay short.
+devices share rows two and three, so that X, GN, OUT, B3 and C3 stay short.
 
 .. list-table::
    :header-rows: 1
@@ -380,33 +392,35 @@ devices share rows two and three, so that X, OUT, B3 and C3 stay short.
      - Bias PMOS in one n-well and ntap ring: MPD, MPA, MPB, MPC, MPXR, MPXD,
        MPS
    * - 2
-     - RD, RC2, Q2C, MPX in its own n-well, CF, RC3, Q3C
+     - RD, RC2, Q2C, MPX in its own n-well, CF, RC3, Q3C, Q5, RC5
    * - 3
      - RE, Q2, Q1, Q4, Q4S, RF, the row of Q3
    * - 4
      - R4S, QNB, RNB, QD1, QD2, QA, QAD, QB, RR, the pair QXD and QXM, the
-       array of RXD and RXM
+       array of RXD and RXM, R5S
    * - 5
-     - The mim_bank of CD, then CPX
+     - The mim_bank of CD, then CPX and CB5
 
 5.3 Each npn13G2 sits in a ptap ring tied to VSS, its collector and base
 strips lifted to thin Metal2 bars and its emitter on the PCell's Metal2
-pad. The eight units of Q3 are abutted in one ring, with collector and
+pad. The nine units of Q3 are abutted in one ring, with collector and
 base buses on Metal3 and the emitters joined on Metal2. Each PMOS has its
 source and drain fingers strapped on Metal2 and its gates joined by a poly
-bar whose contacts lie above the pSD. The top plates of CF, CPX and the
-bank of CD come down to Metal5 islands beside the capacitors.
+bar whose contacts lie above the pSD. The top plates of CF, CPX, CB5 and
+the bank of CD come down to Metal5 islands beside the capacitors.
 
 5.4 ``indgrid.route`` routes on a grid of 0.7 um over Metal2 to Metal5
 with wires 0.4 um wide, so that two nets on neighbouring grid lines keep
 the kit's wide-metal spacing. Everything already drawn is an obstacle, and
 each pin is reached through one via from the next metal layer. The nets IN,
-X, B1, C2, B3, C3 and OUT are routed first and keep the grid lines beside
+X, B1, C2, B3, C3, GN and OUT are routed first and keep the grid lines beside
 their wires free of other nets. Where a net finds no path, it is routed
 first and the routing starts again, at most eight times.
 
-5.5 Each attempt at the layout was judged on the extracted netlist by a
-whole sign-off run of the working tree. Those runs were not kept. The
+5.5 The attempts of this section and sections 5.6 and 5.7 belong to the
+first core, laid out for issue 5 and signed off at commit d2a7035, whose
+gain node was the pin OUT. Each attempt at that layout was judged on the
+extracted netlist by a whole sign-off run of the working tree. Those runs were not kept. The
 table below gives the worst figures of each attempt.
 
 .. list-table::
@@ -459,8 +473,8 @@ the extracted netlist and rejected: it raised bw at slow_hot to 17 GHz but
 gave 20.9 ps of group delay there with Cf of 5 um and 18.6 ps with 5.5 um.
 
 5.7 The table below gives the wiring capacitance of the signal nets in the
-netlist of the run of section 1, to the supplies and to other nets, beside
-the layout estimate of the plan, section 4.4. The schematic has none.
+netlist of the sign-off run of the first core at d2a7035, to the supplies
+and to other nets, beside the layout estimate of the plan, section 4.4. The schematic has none.
 
 .. list-table::
    :header-rows: 1
@@ -517,19 +531,26 @@ the layout estimate of the plan, section 4.4. The schematic has none.
 6.1 The DC table of every node, the collector current, Vce and Vbc of every
 npn13G2, the supply current and the Rf current at all five corners is kept
 in ``doc/tia_dc.rst``. It is generated by ``make dc-table``, which runs the
-op bench on the schematic, and was made at commit d2a7035.
+op bench on the schematic.
 
 6.2 Q3's current follows the supply and the rppd corner through the drop
-across RC3. The greatest Vce is 1.04 V, and the greatest base-collector
-forward bias, 0.385 V on QB at slow_cold, stays below the 0.45 V that the
-plan allows.
+across RC3, less the current of Q4, whose collector is at GN. The greatest
+Vce on the extracted layout is 1.53 V, on Q5 at fast_hot (section 1).
 
-6.3 The op bench prints the Rf current from the voltage across Rf and the
-resistance of a replica of Rf in the testbench, an rppd of Rf's drawn size
-with both ends at ground. The extracted netlist renames Rf, so its own
-resistance cannot be read there. In a scratch op run of the schematic at
-tt that printed both, the replica gave -3.753990 uA and Rf's own
-resistance -3.753972 uA.
+6.3 The op bench prints the Rf current from the voltage across Rf, GN to
+X, and the resistance of a replica of Rf in the testbench, an rppd of Rf's
+drawn size with both ends at ground. The extracted netlist renames Rf, so
+its own resistance cannot be read there. In a scratch op run of the first
+core's schematic at tt that printed both, the replica gave -3.753990 uA and
+Rf's own resistance -3.753972 uA.
+
+6.4 RE sets Q1's current, and the feed of X follows it through a
+turn-round whose emitter resistors do not scale with RE. With RE at 5 um,
+in a run of the op bench on the schematic, Rf carried -33 to -66 uA, and
+scaling the turn-round's resistors by the same ratio moved it by 3 uA only.
+RE went back to 4.6 um, and to 4.55 um once Q2 grew to Nx 3 and its Vbe,
+which sets Q1's current with RE, fell. The Rf current on the extracted
+layout then runs from -17.0 to 12.5 uA (section 1).
 
 7. Feed of X
 ============
@@ -538,30 +559,27 @@ resistance -3.753972 uA.
 mirrored from the reference and an rppd resistor from VCC. The study
 ``benches/tia_feed.py`` (``make feed-study``) swaps the product's feed for a
 resistor sized for zero Rf current at tt and runs both through the ac and
-op benches. Its table, made at commit d8693dc on the schematic before the recast of
-section 4.2, is ``doc/tia_feed.md``. It has not been made again since.
+op benches. Its table is ``doc/tia_feed.md``, which names the commit it
+was made at. The resistor feed RC1 of 2 by 10.59 um puts 1.3 fF on X against
+12 to 20 fF for MPX and lowers the noise by about 0.3 pA/rtHz. It does not
+follow Q1. Rf then carries 190 uA at slow_cold and -228 uA at fast_hot, Q3
+falls to 141 uA at slow_cold, and the power at fast_hot rises to 10.19 mW,
+over the limit. MPX holds the Rf current within -17.0 to 12.4 uA on the
+schematic and stays the product's feed.
 
-7.2 The resistor feed puts 1.3 fF on X against 14 to 21 fF for MPX, and
-adds about 0.5 pA/rtHz less noise. It does not follow Q1. Rf then carries
-195 uA at slow_cold and -229 uA at fast_hot, Q3 falls to 273 uA at
-slow_cold, bw falls to 14.6 GHz there, and the power at fast_hot rises to
-9.24 mW. The MOS feed kept the Rf current within -11.6 to 15.0 uA at the
-corners and met every row, so it is the product's feed. On the extracted
-layout the Rf current runs from -10.76 to 14.83 uA (section 1).
-
-7.3 The hv PMOS is weak. A lone device swept in a scratch run of this
+7.2 The hv PMOS is weak. A lone device swept in a scratch run of this
 design carried about 10 uA per um of width at the overdrive that 0.6 V
 across it leaves at slow_cold, so holding MPX in saturation there would
-need 60 um or more. MPX runs near the edge of saturation there instead. Its channel length of 0.7 um and the emitter resistors of
-QXD and QXM hold the mirror ratio against the supply and the mismatch of
-the turn-round.
+need 60 um or more. MPX runs near the edge of saturation there instead. Its
+channel length of 0.7 um and the emitter resistors of QXD and QXM hold the
+mirror ratio against the supply and the mismatch of the turn-round.
 
 8. Step response
 ================
 
 The step bench drives a 20 uA photocurrent step with a 5 ps edge into IN.
 The table below gives its figures on the extracted netlist from
-``signoff sim signoff/tia.toml step --samples 0`` at commit d2a7035. The
+``signoff sim signoff/tia.toml step --samples 0`` at commit 18aef2e. The
 output falls for a rising input current. The settling time is taken within
 2 % of the step.
 
@@ -574,56 +592,63 @@ output falls for a rising input current. The settling time is taken within
      - Rise 10 to 90 %, ps
      - Settling, ps
    * - tt
-     - -8.92
-     - 0.0
-     - 19.0
-     - 95.3
+     - -9.42
+     - 1.1
+     - 17.3
+     - 65.9
    * - slow_hot
-     - -9.53
-     - 3.2
-     - 24.9
-     - 129.1
+     - -9.99
+     - 2.9
+     - 23.5
+     - 87.9
    * - slow_cold
-     - -9.38
-     - 0.0
-     - 25.8
-     - 113.4
+     - -9.78
+     - 0.8
+     - 20.7
+     - 70.9
    * - fast_cold
-     - -8.28
-     - 0.0
-     - 15.0
-     - 68.8
+     - -8.81
+     - 1.7
+     - 12.6
+     - 63.3
    * - fast_hot
-     - -8.26
-     - 5.2
-     - 15.6
-     - 83.5
+     - -8.68
+     - 1.2
+     - 15.7
+     - 59.6
 
 9. Self-heating and group delay
 ===============================
 
 9.1 The kit's npn13G2 heats itself, with a thermal time constant of about
-11 ns for Nx 1 and about 5 ns for Nx 3 to 10. The power of Q3 follows the
-output current, and the shift of its Vbe acts as an offset inside the main
-loop. With Q3 drawn as one device of Nx 2 this doublet near 30 MHz alone
-gave about 40 ps of group-delay variation at tt in scratch runs of this
-design, which were not kept.
+5 ns for every Nx. The power of Q3 follows the output current, and the
+shift of its Vbe acts as an offset inside the main loop. Q4's collector
+sits at GN, so Q4's power moves against Q3's, and its Vbe shift cancels
+part of Q3's in the loop.
 
-9.2 Q4's collector sits at OUT, so Q4's power moves against Q3's, and its
-Vbe shift cancels Q3's in the loop. Both must share one time constant for
-the cancellation to hold across frequency, so Q3 is drawn as eight
-single-emitter devices, each of the Nx 1 of Q4. Q4's current of about
-0.27 mA is set by the emitter resistors of its sink mirror to balance the
-two. The thermal coupling between neighbouring devices is not in the model.
-The layout abuts Q3's eight units in one row and places Q4 in its own ring
-two parts to their left, so the real balance is not known.
+9.2 Extraction merges the parallel units of Q3 into one npn13G2 of their
+summed Nx, which has one thermal node and a thermal resistance that does
+not scale as that of separate units. With six units of Nx 1 drawn apart in
+the schematic the core gave 3 to 8 ps with the layout estimate, and the
+extracted netlist of the same layout gave 12.6 to 19.6 ps at every corner
+(design review row 60). Scratch runs with self-heating switched off in
+single devices showed that the doublet comes from Q3 and Q4 together. Q3
+is therefore drawn as one device of Nx 9, as extraction sees it, and Q4
+of Nx 2 at about 0.45 mA sets the balance of the two.
 
-9.3 CD and RD make the input look inductive, and that inductance adds
-delay at low frequency. A smaller CD and a longer RD keep this step small,
-and Cf damps the main loop, whose second-order response raised the delay
-near 15 GHz. The mim_bank that draws CD holds at least two units of
-16 by 16 um, twice the first CD, and RD was lengthened to 4.5 um to win
-back the bandwidth (section 4.2).
+9.3 The follower Q5 is outside the loop, so its Vbe shift reaches OUT
+unchecked. With its collector at VCC it added up to 17 ps in the review
+(design review row 52). Its collector rppd RC5 and its sink rppd R5S hold
+its dissipation nearly steady against the output level, and CB5 holds C5
+still above the thermal corner. Without CB5 the load current moved C5, which
+reached GN through Q5's base-collector capacitance, and gd at slow_hot was
+15 ps in scratch runs (row 61). The balance of RC5 and R5S holds at one
+output level only (row 58).
+
+9.4 CD and RD make the input look inductive, and that inductance adds
+delay at low frequency. The mim_bank that draws CD holds at least two units
+of 16 by 16 um, and RD is 4.5 um long to win back the bandwidth that the
+larger CD cost.
 
 10. Verification
 ================
@@ -671,12 +696,11 @@ them.
 orders, and missing or garbled files, which must fail. The router and the
 parts are tested in ``tests/test_route.py`` and ``tests/test_parts.py``.
 
-10.4 ``make check`` runs the own guard check on the layout, which finds 24
+10.4 ``make check`` runs the own guard check on the layout, which finds 27
 npn13G2 in closed rings tied to VSS. The three planted faults below are
 patches in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project, and each was caught in the run of section 1. The zt figure of
-rf_halved is from ``signoff run signoff/tia.toml --only spec`` on a copy of
-commit d2a7035 with the patch applied.
+rf_halved is from that run's fault log.
 
 .. list-table::
    :header-rows: 1
@@ -686,7 +710,7 @@ commit d2a7035 with the patch applied.
      - Caught by
    * - rf_halved
      - Rf drawn and netlisted 4 um wide, half its resistance
-     - spec:zt, 45.80 dBOhm at fast_hot
+     - spec:zt, 46.24 dBOhm at fast_hot
    * - be_short
      - a Metal1 strap from base to emitter of Q1 in the layout
      - lvs, with B1 and IN joined
@@ -697,35 +721,20 @@ commit d2a7035 with the patch applied.
 11. Known limits
 ================
 
-11.1 The margins of bw (0.13 GHz at slow_hot) and gd (0.54 ps at
-slow_cold) are thin. In layout trials that changed only the space between
-parts, VCAS rose from 17 to 23 and 26 fF and gd at slow_hot rose to 11.4
-and 11.3 ps. VCAS is fed by the diode stack QD1 and QD2, a few hundred
-Ohm, and its capacitance takes part in the compensation of the core. The
-core of the next issue must make the cascode bias stiff. The margin study
-``doc/tia_margin.md``, made at commit cdf9731 by ``make margin-study``,
-adds the extracted capacitance of section 5.7 with 30 % more to the
-schematic as capacitors to ground. The core then misses bw (14.20 GHz)
-and gd (13.95 ps) at slow_hot, and with four switch-free codes of Rf and
-Cf it misses gd at every code and peaking at the three lower codes. In
-scratch runs of the same estimate (not kept), an output follower Q5 of
-Nx 2 with a collector rppd of 2 by 6 um and a sink Q5S of Nx 4 mirrored
-from NB, with Cf resized, gave at best 13.96 GHz and 14.7 ps at slow_hot
-(Cf of 4 um), no better than the drawn core, and Q5's Vce reached 1.66 V
-at fast_hot. The follower alone does not buy the speed with this estimate.
-An ideal 100 pF from VCAS to ground in the same scratch runs, standing for
-a stiff cascode bias, gave 17.9 to 21.3 ps at slow_hot with Cf of 5 to
-5.5 um, so a mid-band doublet and not the peaking sets the group delay
-there.
+11.1 The schematic alone misses bw at slow_hot (13.68 GHz, section 1.3).
+The core's compensation counts on its wiring capacitance, and Cf was chosen
+for the range from no wiring to the layout estimate of section 12. A
+layout whose wiring is much lighter than today's would need Cf drawn
+again.
 
 11.2 Every wire of the router is 0.4 um wide and every via it draws has
 one cut. The kit's technology LEF rates Metal2 to Metal5 at 2 mA per um
 and a via at 0.4 mA a cut. By ``doc/tia_dc.rst``, IN and X carry Q1's 0.55
-to 0.76 mA, C3 carries Q3's 1.54 mA at fast_hot, and VCC and VSS carry the
-whole 3.3 mA there, so single vias on those nets are over the rating and
+to 0.76 mA, C3 carries Q3's current of more than 1 mA at fast_hot, and VCC
+and VSS carry the whole 3.7 mA there, so single vias on those nets are over the rating and
 some 0.4 um wires too. Sign-off does not judge current density. Wide nets
-with via arrays cost capacitance that this core has no margin for, so they
-are left to the faster core.
+with via arrays cost capacitance, and the core of issue 15 has kept the
+router's single wires, so this remains open.
 
 11.3 Magic extracts no wiring resistance in the nets to an npn13G2. The
 core's VSS routes carry the emitter currents of Q2 and Q3 and are not seen
@@ -733,8 +742,8 @@ as emitter resistance. The own extraction for the TIA is not run yet
 (``part:tool:npn_wire_res`` in ``signoff/pending``).
 
 11.4 Only the mirror of QXD and QXM is a common-centroid pair. The PMOS
-mirror is drawn side by side in one n-well, and the 1 to 6 mirror of QNB
-and Q4S as two units in their own rings.
+mirror is drawn side by side in one n-well, and the mirror of QNB and Q4S
+as two units in their own rings.
 
 11.5 Rf's size is written three times, in the schematic, in the layout
 generator and in the replica of the op bench. LVS holds the first two
@@ -743,7 +752,7 @@ rf_halved the replica keeps the full size, so rf_current reads half the
 true current there.
 
 11.6 The extracted netlist joins QXD_1 and QXD_2, and QXM_1 and QXM_2, into
-single devices of Nx 2, and it renumbers the units of Q3, so the op
+single devices of Nx 2, and the nine units of Q3 into one of Nx 9, so the op
 figures of the layout are not named as the schematic's are. Magic also
 splits one poly piece off each rppd head into a net of its own, which
 sign-off ties to ground through 1e15 Ohm.
@@ -754,3 +763,189 @@ agree between the op and ac benches within 0.1 % of power.
 
 11.8 The noise and delay spans are taken on the grid of the control script,
 100 points a decade. The last delay point lies at 14.6 GHz, short of 15 GHz.
+
+11.9 The output follower's power balance holds at one output level only
+(section 9.3), and the power at fast_hot, 9.65 mW, leaves 0.35 mW to the
+limit and misses the 9.5 mW aim of issue 15.
+
+12. Speed margin and redesign
+=============================
+
+12.1 The core of issue 4 met every row on the schematic with no speed to
+spare, and the layout and the trim both cost speed. The margin study
+``doc/tia_margin.md`` (``make margin-study``) adds a layout estimate to a
+copy of the schematic netlist as capacitors to ground and runs the ac bench
+at five corners, as drawn and at four switch-free codes over 2.1 dB that
+hold Rf times Cf. The estimate is the extracted wiring capacitance of the
+first core's layout (section 5.7) with 30 % added, the net that was OUT
+there going on GN, and the plan's 15 fF on the new pin OUT. The document
+names the commit it was made at. With the layout
+estimate the core signed off in section 1 meets every limit at every
+corner and code. Against the aim of issue 15 it misses bw as drawn
+(16.11 GHz at slow_cold, 0.39 GHz short) and power at every code
+(9.65 mW at fast_hot, 0.15 mW over), and meets gd (7.72 ps at worst, code
+0 at slow_hot), peaking (0.012 dB), noise (20.51 pA/rtHz) and zt at the
+lowest code (50.51 dBOhm).
+
+12.2 The table below gives each structural attempt of issue 15 with its
+worst figures over the five corners and the drawn code and code 0, with the
+layout estimate on the schematic. Every attempt was run by a scratch
+harness that writes the ac bench's deck for each corner and reads the runs
+with ``benches/tia_ac.py``. The runs were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - bw, GHz
+     - peaking, dB
+     - gd, ps
+     - power, mW
+   * - First core, as drawn (from ``doc/tia_margin.md`` at cdf9731)
+     - 14.20
+     - 1.80
+     - 13.95
+     - 8.59
+   * - Output follower Q5 with a collector rppd and an npn sink mirrored
+       from NB, Cf resized (issue 5, section 11 of that datasheet)
+     - 13.96
+     - not recorded
+     - 14.7
+     - not recorded
+   * - Q3 as five to eight units and Q4 at twice its current, without a
+       follower, Cf from 3.5 to 5 um
+     - 13.65 at best
+     - 0.00 to 1.80
+     - 9.22 at best
+     - 8.91
+   * - Follower with an ideal sink, no self-heating in Q5, Q3 of five
+       units, Q4 at twice its current, Rf 4 um, Cf 3.75 um
+     - 16.72
+     - 0.00
+     - 7.24
+     - 10.49
+   * - The same with Q5's self-heating and its collector at VCC
+     - 16.30
+     - 0.00
+     - 17.22
+     - 10.22
+   * - Bootstrapped collector, a PMOS source follower from OUT holding C5,
+       with a PMOS feed and an npn or NMOS sink
+     - 11 to 15
+     - 0.00
+     - 12 to 56
+     - 10.4 to 11.6
+   * - Collector rppd and rppd sink without a bypass
+     - 16.56
+     - 1.25
+     - 14.97
+     - 10.45
+   * - The same with CB5, Q3 of six units drawn apart, RC2 and RE
+       retuned, Cf 3.75 um
+     - 16.27
+     - 0.00
+     - 7.97
+     - 9.68
+   * - The same with Q3 as one device of Nx 6, as extraction sees it
+     - 16.17
+     - 0.01
+     - 19.67, drawn code only
+     - 9.68
+   * - Q3 of Nx 10, Q4 of Nx 2, R4S 2.3 um, RC5 7 um, Cf 3.5 um, RE
+       4.6 um (signed off at 6054116, margin study run on that commit)
+     - 15.91
+     - 0.16
+     - 9.65
+     - 9.76
+   * - The same, retuned on the estimate: Q2 of Nx 3, Q3 of Nx 9, RD
+       5.5 um, Cf 3.6 um, RC5 8 um, R5S 17 um, CB5 22 um
+     - 16.34
+     - 0.01
+     - 7.96
+     - 9.66
+   * - The same with MPX of 12 fingers, RE 5.35 um and Cf 3.7 um, for
+       power
+     - 16.49
+     - 0.01
+     - 8.01
+     - 9.63
+   * - The retuned core with RE 4.55 um (the core signed off in
+       section 1, ``doc/tia_margin.md``)
+     - 16.11
+     - 0.01
+     - 7.72
+     - 9.65
+
+12.3 The aim of issue 15 with the layout estimate is bw 16.5 GHz or more,
+peaking 1.2 dB or less, gd 8 ps or less, zt 50.3 dBOhm or more at the
+lowest code, noise 22 pA/rtHz or less and power 9.5 mW or less at fast_hot.
+Two attempts of the table above came within 0.2 GHz of the bw aim and
+0.2 mW of the power aim at once, and none met both. Power falls only with
+the currents of Q1, Q2, Q3 and Q5, and every one of those cuts cost
+bandwidth or group delay in the runs of this section. The aim stays unmet
+by the figures of section 12.1, and every limit is met with the estimate
+and on the extracted layout.
+
+12.4 The retuned rows trade robustness for the aim. Without any wiring
+capacitance the core of section 1 gives 13.68 GHz at slow_hot (section
+1.3) and, in a scratch run, the version with MPX of 12 fingers 12.94 GHz,
+against 14.73 GHz for the core signed off at 6054116. With 60 % of the
+estimate, in scratch runs, all three give 16.07 to 16.43 GHz. The version with MPX of 12 fingers was not kept for
+that reason, and because RE and the turn-round of the feed would have had
+to move together.
+
+13. Operating range
+===================
+
+13.1 The photodiode of the specification's test condition is drawn from IN
+to ground. Its cathode is at IN and its DC current leaves IN. The study
+``doc/tia_photo.md`` (``make photo-study``) steps an average DC
+photocurrent in both polarities at the five corners on the schematic and
+gives, for each corner, the largest current of its list up to which every
+ac row holds, with gd and Vce at every step. The figures
+below are those of that study on the extracted layout, with a list of 0,
+10, 20, 50, 100, 150, 200, 300, 400 and 500 uA.
+
+13.2 The table below gives the held current, the largest current of the
+list up to which every row holds, and the row that fails first above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Out of IN, uA
+     - First miss out of IN
+     - Into IN, uA
+     - First miss into IN
+   * - tt
+     - 300
+     - bw at 400 uA
+     - 300
+     - vce at 400 uA
+   * - slow_hot
+     - 100
+     - bw at 150 uA
+     - 150
+     - bw at 200 uA
+   * - slow_cold
+     - 20
+     - bw at 50 uA
+     - 400
+     - bw at 500 uA
+   * - fast_cold
+     - 400
+     - zt and bw at 500 uA
+     - 300
+     - gd and vce at 400 uA
+   * - fast_hot
+     - 500 or more
+     - none
+     - 100
+     - vce at 150 uA
+
+13.3 With the specification's polarity every row holds up to 20 uA of
+average photocurrent at every corner. The limit is slow_cold, where the
+current out of IN comes from GN through Rf and starves Q3. With the
+opposite polarity the limit is 100 uA at fast_hot, where Q5's Vce passes
+1.6 V. The photodiode capacitance, the supply gain and the supply step
+of the operating range are the work of issue 19.

@@ -23,12 +23,12 @@ NAMES = [name.lower() for name in tia_feed.MOS_FEED]
 
 
 def without(text, name):
-    """The text with one instance and its continuation lines taken out."""
+    """The text with one device, each of its parts and their continuation lines taken out."""
     lines, kept, dropping = text.split("\n"), [], False
     for line in lines:
         if line.startswith("+") and dropping:
             continue
-        dropping = line.split()[:1] == [name]
+        dropping = bool(line.split()) and tia_feed.feed_device(line.split()[0], [name]) is not None
         if not dropping:
             kept.append(line)
     return "\n".join(kept)
@@ -42,7 +42,7 @@ def after(text, anchor, line):
 # Variant netlist
 # ----------------------------------------------------------------------------
 
-def test_variant_replaces_the_six_lines():
+def test_variant_replaces_every_part_of_the_feed():
     assert tia_feed.variant(CORE, 10.23) == (CASES / "core_rc1.spice").read_text()
 
 
@@ -63,8 +63,16 @@ def test_variant_fails_without_each_line(name):
 
 
 def test_variant_fails_on_a_repeated_line():
-    text = after(CORE, "XQXD XREF XREF EXD VSS npn13G2 Nx=1", "XQXD XREF XREF EXD VSS npn13G2 Nx=1")
-    with pytest.raises(StudyError, match="XQXD twice"):
+    text = after(CORE, "XQXD_1 XREF XREF EXD VSS npn13G2 Nx=1", "XQXD_1 XREF XREF EXD VSS npn13G2 Nx=1")
+    with pytest.raises(StudyError, match="XQXD_1 twice"):
+        tia_feed.variant(text, 10.0)
+
+
+@pytest.mark.parametrize("name", ["XQXM_A", "XQXMB", "XQXM_1_2"])
+def test_variant_takes_only_numbered_parts(name):
+    assert tia_feed.feed_device(name, tia_feed.MOS_FEED) is None
+    text = after(CORE, "XQXM_2 PX XREF EXM VSS npn13G2 Nx=1", f"{name} PX XREF EXM VSS npn13G2 Nx=1")
+    with pytest.raises(StudyError, match="EXM, PX, XREF is left on one pin"):
         tia_feed.variant(text, 10.0)
 
 
@@ -139,7 +147,7 @@ FEED_LOG = stored("tia_feed", "xcap_feed.log").read_text()
 
 
 def test_capacitance_is_read():
-    assert tia_feed.capacitances(FEED_LOG) == {"x_cap_1g_ff": 1.2916073405, "x_cap_15g_ff": 1.2916013485}
+    assert tia_feed.capacitances(FEED_LOG) == {"x_cap_1g_ff": 1.3307875729, "x_cap_15g_ff": 1.3307810245}
 
 
 @pytest.mark.parametrize("reference, holds", [("1.00099e+01", True), ("9.99010e+00", True),
@@ -148,7 +156,7 @@ def test_capacitance_is_read():
 def test_capacitance_needs_the_reference(reference, holds):
     text = FEED_LOG.replace("ref_cap_15g_ff = 1.0000000000e+01", f"ref_cap_15g_ff = {reference}")
     if holds:
-        assert tia_feed.capacitances(text)["x_cap_15g_ff"] == 1.2916013485
+        assert tia_feed.capacitances(text)["x_cap_15g_ff"] == 1.3307810245
     else:
         with pytest.raises(StudyError, match="reference reads"):
             tia_feed.capacitances(text)
@@ -156,10 +164,10 @@ def test_capacitance_needs_the_reference(reference, holds):
 
 @pytest.mark.parametrize("old, new, says", [
     ("freq_15g_hz = 1.5000000000e+10", "freq_15g_hz = 1.4000000000e+10", r"reached 1\.4e\+10 Hz, not 1\.5e\+10 Hz"),
-    ("x_cap_15g_ff = 1.2916013485e+00\n", "", "no x_cap_15g_ff"),
-    ("x_cap_1g_ff = 1.2916073405e+00", "x_cap_1g_ff = 1.29x", "not a number"),
-    ("x_cap_1g_ff = 1.2916073405e+00", "x_cap_1g_ff = nan", "not a finite number"),
-    ("x_cap_1g_ff = 1.2916073405e+00", "x_cap_1g_ff = 1\nx_cap_1g_ff = 2", "2 times"),
+    ("x_cap_15g_ff = 1.3307810245e+00\n", "", "no x_cap_15g_ff"),
+    ("x_cap_1g_ff = 1.3307875729e+00", "x_cap_1g_ff = 1.33x", "not a number"),
+    ("x_cap_1g_ff = 1.3307875729e+00", "x_cap_1g_ff = nan", "not a finite number"),
+    ("x_cap_1g_ff = 1.3307875729e+00", "x_cap_1g_ff = 1\nx_cap_1g_ff = 2", "2 times"),
 ])
 def test_capacitance_fails_on_a_bad_log(old, new, says):
     assert old in FEED_LOG
@@ -169,7 +177,8 @@ def test_capacitance_fails_on_a_bad_log(old, new, says):
 
 def test_feed_nets_shared_with_the_core():
     feed, shared, ports = tia_feed.split_feed(CORE, NAMES)
-    assert [words[0] for words in feed] == NAMES
+    assert [words[0] for words in feed] == ["xmpx", "xmpxd", "xcpx", "xqxm_1", "xqxm_2", "xrxm_1", "xrxm_2",
+                                            "xqxd_1", "xqxd_2", "xrxd", "xmpxr"]
     assert shared == ["x", "vcc", "vss", "pg"]
     assert ports == ["in", "out", "vcc", "vss"]
     _, shared, _ = tia_feed.split_feed(tia_feed.variant(CORE, 10.0), ["xrc1"])
@@ -183,6 +192,9 @@ def test_feed_split_fails_on_a_missing_instance_or_port():
         tia_feed.split_feed(CORE.replace("rgc_tia IN OUT VCC VSS", "rgc_tia IN OUT VDD VSS"), NAMES)
     with pytest.raises(StudyError, match="no rgc_tia"):
         tia_feed.split_feed(CORE.replace("rgc_tia", "rgc_core"), NAMES)
+    with pytest.raises(StudyError, match="twice"):
+        tia_feed.split_feed(after(CORE, "XQXM_2 PX XREF EXM VSS npn13G2 Nx=1", "XQXM_2 PX XREF EXM VSS npn13G2 Nx=1"),
+                            NAMES)
 
 
 def test_feed_deck_holds_the_shared_nets():
@@ -226,9 +238,9 @@ def edit(path, old, new):
 
 def test_figures_are_read(tmp_path):
     row = tia_feed.bench_figures(folders(tmp_path), "tt")
-    assert row == dict(i_rf_ua=0.78417207503, ic_q3_ua=874.755, power_mw=6.17735, in_avg_pa=18.1009,
-                       bw_ghz=20.9138, peaking_db=0.0, gd_var_ps=15.0553, zt_dbohm=52.4975,
-                       x_cap_1g_ff=1.29161, x_cap_15g_ff=1.2916)
+    assert row == dict(i_rf_ua=0.39224736735, ic_q3_ua=896.592, power_mw=7.28101, in_avg_pa=15.2362,
+                       bw_ghz=17.8386, peaking_db=0.00578166, gd_var_ps=6.1525, zt_dbohm=53.1021,
+                       x_cap_1g_ff=1.33079, x_cap_15g_ff=1.33078)
 
 
 @pytest.mark.parametrize("path", ["ac/tt/post.log", "op/tt/post.log", "op/tt/run.log", "xcap/tt/command.log"])
@@ -240,11 +252,11 @@ def test_figures_fail_on_a_missing_log(tmp_path, path):
 
 
 @pytest.mark.parametrize("path, old, new, says", [
-    ("ac/tt/post.log",       "bw_ghz = 20.9138", "bw_ghz = 20.9 GHz",        "is no figure"),
-    ("ac/tt/post.log",       "bw_ghz = 20.9138\n", "",                       "printed no bw_ghz"),
-    ("op/tt/post.log",       "ic_q3_ua = 874.755\n", "",                     "printed no ic_q3_ua"),
-    ("op/tt/run.log",        "i_rf_ua = 7.8417207503e-01", "i_rf = 0.78",    "printed no i_rf_ua"),
-    ("xcap/tt/command.log",  "x_cap_15g_ff = 1.2916", "x_cap_15g_ff = ?",    "not a number"),
+    ("ac/tt/post.log",       "bw_ghz = 17.8386", "bw_ghz = 17.8 GHz",        "is no figure"),
+    ("ac/tt/post.log",       "bw_ghz = 17.8386\n", "",                       "printed no bw_ghz"),
+    ("op/tt/post.log",       "ic_q3_ua = 896.592\n", "",                     "printed no ic_q3_ua"),
+    ("op/tt/run.log",        "i_rf_ua = 3.9224736735e-01", "i_rf = 0.39",    "printed no i_rf_ua"),
+    ("xcap/tt/command.log",  "x_cap_15g_ff = 1.33078", "x_cap_15g_ff = ?",   "not a number"),
 ])
 def test_figures_fail_on_a_garbled_log(tmp_path, path, old, new, says):
     found = folders(tmp_path)
@@ -257,7 +269,7 @@ def test_figures_fail_on_a_garbled_log(tmp_path, path, old, new, says):
 @pytest.mark.parametrize("factor, holds", [(1.0009, True), (1.0011, False)])
 def test_figures_need_one_power_in_both_benches(tmp_path, bench, factor, holds):
     found = folders(tmp_path)
-    edit(tmp_path / bench / "tt" / "post.log", "power_mw = 6.17735", f"power_mw = {6.17735 * factor:.6f}")
+    edit(tmp_path / bench / "tt" / "post.log", "power_mw = 7.28101", f"power_mw = {7.28101 * factor:.6f}")
     if holds:
         tia_feed.bench_figures(found, "tt")
     else:
@@ -294,6 +306,7 @@ def test_configuration_copies_the_product_benches():
     assert [bench["name"] for bench in written["bench"]] == ["ac", "op", "xcap"]
     assert written["bench"][2]["command"] == "python3 benches/tia_feed.py --xcap xrc1"
     assert written["spec"] == [row for row in SOURCE["spec"] if row["name"] == "rf_current"]
+    assert written["spice"] == {"init": ["set num_threads=1"]}
 
 
 @pytest.mark.parametrize("part, says", [("bench", "bench op"), ("spec", "spec rf_current")])

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -26,58 +27,102 @@ def added(text):
     return [line for line in text.split("\n") if line.startswith("CEST_")]
 
 
+def renamed(text, net, new):
+    return re.sub(rf"\b{net}\b", new, text)
+
+
+# ----------------------------------------------------------------------------
+# Estimates
+# ----------------------------------------------------------------------------
+
+def test_layout_estimate_is_the_extraction_with_30_percent_and_the_pin_of_the_plan():
+    assert [row[:3] for row in LAYOUT] == [("IN", "IN", 7.28), ("X", "X", 18.33), ("B1", "B1", 9.23),
+                                           ("C2", "C2", 6.5), ("B3", "B3", 24.18), ("C3", "C3", 16.9),
+                                           ("GN", "GN", 13.78), ("VCAS", "VCAS", 22.62), ("OUT", "OUT", 15.0)]
+
+
+def test_source_tells_extraction_from_plan():
+    assert [row[3] for row in LAYOUT] == [tia_margin.EXTRACTION] * 8 + [tia_margin.PLAN]
+    assert {row[3] for row in PLAN} == {tia_margin.PLAN}
+    heads, rows = tia_margin.estimate_table("layout")
+    assert heads == ["Net", "Extracted as", "Extracted, fF", "Added to VSS, fF", "Source"]
+    assert rows[6] == ["GN", "OUT", "10.6", "13.78", "extraction plus 30 %"]
+    assert rows[8] == ["OUT", "none", "none", "15.00", "plan, section 4.4"]
+    assert [row[4] for row in rows] == ["extraction plus 30 %"] * 8 + ["plan, section 4.4"]
+
+
+def test_plan_estimate_puts_the_gain_node_on_gn_and_the_pin_on_out():
+    assert [row[:3] for row in PLAN if row[1] in ("GN", "OUT")] == [("gain node", "GN", 15.0), ("OUT", "OUT", 15.0)]
+    heads, rows = tia_margin.estimate_table("plan")
+    assert heads == ["Node of the plan", "Net", "Added to VSS, fF"]
+    assert rows[5:] == [["gain node", "GN", "15"], ["OUT", "OUT", "15"]]
+
+
 # ----------------------------------------------------------------------------
 # Study netlist
 # ----------------------------------------------------------------------------
 
-def test_layout_estimate_is_the_extraction_with_30_percent():
-    assert LAYOUT == [("IN", "IN", 7.28), ("X", "X", 18.33), ("B1", "B1", 9.23), ("C2", "C2", 6.5),
-                      ("B3", "B3", 24.18), ("C3", "C3", 16.9), ("OUT", "OUT", 13.78), ("VCAS", "VCAS", 22.62)]
-
-
 def test_netlist_as_drawn_adds_only_the_estimate():
-    written = tia_margin.study_netlist(CORE, LAYOUT, 3.6, 5.0)
+    written = tia_margin.study_netlist(CORE, LAYOUT, 4.0, 3.6)
     assert [line for line in written.split("\n") if not line.startswith("CEST_")] == CORE.split("\n")
     assert added(written) == ["CEST_IN IN VSS 7.28f", "CEST_X X VSS 18.33f", "CEST_B1 B1 VSS 9.23f",
                               "CEST_C2 C2 VSS 6.5f", "CEST_B3 B3 VSS 24.18f", "CEST_C3 C3 VSS 16.9f",
-                              "CEST_OUT OUT VSS 13.78f", "CEST_VCAS VCAS VSS 22.62f"]
-    assert written.split("\n").index("CEST_VCAS VCAS VSS 22.62f") + 1 == written.split("\n").index(".ends")
+                              "CEST_GN GN VSS 13.78f", "CEST_VCAS VCAS VSS 22.62f", "CEST_OUT OUT VSS 15f"]
+    assert written.split("\n").index("CEST_OUT OUT VSS 15f") + 1 == written.split("\n").index(".ends")
 
 
-def test_netlist_of_the_plan_puts_gain_node_and_pin_on_out():
-    written = added(tia_margin.study_netlist(CORE, PLAN, 3.6, 5.0))
-    assert [line for line in written if " OUT " in line] == ["CEST_GAINNODE OUT VSS 15f", "CEST_OUT OUT VSS 15f"]
+def test_netlist_of_the_plan_puts_the_gain_node_on_gn_and_the_pin_on_out():
+    written = added(tia_margin.study_netlist(CORE, PLAN, 4.0, 3.6))
+    assert [line for line in written if " GN " in line] == ["CEST_GAINNODE GN VSS 15f"]
+    assert [line for line in written if " OUT " in line] == ["CEST_OUT OUT VSS 15f"]
     assert len(written) == 7
 
 
 def test_netlist_redraws_rf_and_cf():
-    lines = tia_margin.study_netlist(CORE, LAYOUT, 2.77, 5.65).split("\n")
-    assert "XRF OUT X VSS rppd w=2e-6 l=2.77e-6 m=1 b=0" in lines
-    assert "XCF OUT X cap_cmim w=5.65e-6 l=5.65e-6 m=1" in lines
+    lines = tia_margin.study_netlist(CORE, LAYOUT, 3.085, 4.07).split("\n")
+    assert "XRF GN X VSS rppd w=2e-6 l=3.085e-6 m=1 b=0" in lines
+    assert "XCF GN X cap_cmim w=4.07e-6 l=4.07e-6 m=1" in lines
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ("XRF OUT X VSS rppd w=2e-6 l=3.6e-6", "XRF OUT X VSS rppd w=2e-6 l=3.7e-6", "drawn 2 by 3.7 um"),
-    ("XCF OUT X cap_cmim w=5e-6 l=5e-6", "XCF OUT X cap_cmim w=5e-6 l=4.5e-6", "drawn 5 by 4.5 um"),
-    ("XRF OUT X VSS rppd", "XRFB OUT X VSS rppd", "XRF 0 times"),
-    ("XCF OUT X cap_cmim w=5e-6", "XCF OUT X cap_cmim l=5e-6", "not drawn as the study expects"),
+    ("XRF GN X VSS rppd w=2e-6 l=4e-6", "XRF GN X VSS rppd w=2e-6 l=4.005e-6", "drawn 2 by 4.005 um"),
+    ("XCF GN X cap_cmim w=3.6e-6 l=3.6e-6", "XCF GN X cap_cmim w=3.6e-6 l=3.59e-6", "drawn 3.6 by 3.59 um"),
+    ("XRF GN X VSS rppd", "XRFB GN X VSS rppd", "XRF 0 times"),
+    ("XCF GN X cap_cmim w=3.6e-6", "XCF GN X cap_cmim l=3.6e-6", "not drawn as the study expects"),
     (".subckt rgc_tia", ".subckt rgc_core", "0 times"),
     ("\n.ends", "\n", "no .ends"),
-    ("XQD1 VCAS VCAS N1", "XQD1 VB VB N1", None),
 ])
 def test_netlist_fails_on_a_changed_core(old, new, says):
     assert old in CORE
-    text = CORE.replace(old, new)
-    if says is None:
-        text = text.replace("VCAS", "VB")
-        says = "no net VCAS"
     with pytest.raises(StudyError, match=says):
-        tia_margin.study_netlist(text, LAYOUT, 3.6, 5.0)
+        tia_margin.study_netlist(CORE.replace(old, new), LAYOUT, 4.0, 3.6)
+
+
+@pytest.mark.parametrize("estimate, net", [("layout", "GN"), ("layout", "OUT"), ("layout", "VCAS"),
+                                           ("plan", "GN"), ("plan", "OUT")])
+def test_netlist_fails_on_a_core_without_the_net(estimate, net):
+    text = renamed(CORE, net, "NONE")
+    assert net not in text.split() and "NONE" in text
+    with pytest.raises(StudyError, match=f"has no net {net}$"):
+        tia_margin.study_netlist(text, tia_margin.ESTIMATES[estimate], 4.0, 3.6)
 
 
 def test_netlist_fails_on_a_repeated_capacitor():
     with pytest.raises(StudyError, match="already holds CEST_OUT"):
-        tia_margin.study_netlist(CORE, PLAN + [("OUT", "OUT", 1.0)], 3.6, 5.0)
+        tia_margin.study_netlist(CORE, LAYOUT + [("OUT", "OUT", 1.0, tia_margin.PLAN)], 4.0, 3.6)
+    text = CORE.replace("\n.ends", "\nCEST_GN GN VSS 1f\n.ends")
+    with pytest.raises(StudyError, match="already holds CEST_GN"):
+        tia_margin.study_netlist(text, LAYOUT, 4.0, 3.6)
+
+
+@pytest.mark.parametrize("femtofarads, holds", [(1e-3, True), (0.0, False), (-1e-3, False), (math.nan, False)])
+def test_netlist_needs_a_positive_capacitor(femtofarads, holds):
+    estimate = [("GN", "GN", femtofarads, tia_margin.PLAN)]
+    if holds:
+        assert added(tia_margin.study_netlist(CORE, estimate, 4.0, 3.6)) == ["CEST_GN GN VSS 0.001f"]
+    else:
+        with pytest.raises(StudyError, match="fF on GN"):
+            tia_margin.study_netlist(CORE, estimate, 4.0, 3.6)
 
 
 # ----------------------------------------------------------------------------
@@ -116,7 +161,7 @@ def test_codes_of_lone_kit_devices(tmp_path):
     codes, drawn = tia_margin.choose_codes(
         lambda lengths, sides: tia_margin.measure_devices(lengths, sides, tmp_path))
     check_codes(codes, drawn)
-    assert 450 < drawn["rf_ohm"] < 550 and 35 < drawn["cf_ff"] < 42
+    assert 520 < drawn["rf_ohm"] < 580 and 19 < drawn["cf_ff"] < 21
 
 
 def codes_of(ohms, farads):
@@ -125,39 +170,39 @@ def codes_of(ohms, farads):
 
 @pytest.mark.parametrize("held, holds", [(1.0049, True), (0.9951, True), (1.0051, False), (0.9949, False)])
 def test_judge_holds_the_product(held, holds):
-    ohms = [500.0 * 10 ** (-(3 - code) * 0.7 / 20) for code in range(4)]
-    farads = [19000.0 / ohm for ohm in ohms]
+    ohms = [550.0 * 10 ** (-(3 - code) * 0.7 / 20) for code in range(4)]
+    farads = [11000.0 / ohm for ohm in ohms]
     farads[1] *= held
     if holds:
-        tia_margin.judge_codes(codes_of(ohms, farads), 19000.0)
+        tia_margin.judge_codes(codes_of(ohms, farads), 11000.0)
     else:
         with pytest.raises(StudyError, match="code 1 holds Rf times Cf"):
-            tia_margin.judge_codes(codes_of(ohms, farads), 19000.0)
+            tia_margin.judge_codes(codes_of(ohms, farads), 11000.0)
 
 
 @pytest.mark.parametrize("span, holds", [(2.001, True), (2.199, True), (1.999, False), (2.201, False)])
 def test_judge_holds_the_span(span, holds):
-    ohms = [500.0 * 10 ** (-(3 - code) * span / 3 / 20) for code in range(4)]
-    codes = codes_of(ohms, [19000.0 / ohm for ohm in ohms])
+    ohms = [550.0 * 10 ** (-(3 - code) * span / 3 / 20) for code in range(4)]
+    codes = codes_of(ohms, [11000.0 / ohm for ohm in ohms])
     if holds:
-        assert tia_margin.judge_codes(codes, 19000.0) == pytest.approx(span)
+        assert tia_margin.judge_codes(codes, 11000.0) == pytest.approx(span)
     else:
         with pytest.raises(StudyError, match="spans"):
-            tia_margin.judge_codes(codes, 19000.0)
+            tia_margin.judge_codes(codes, 11000.0)
 
 
 def test_judge_needs_rf_rising():
-    ohms = [500.0 * 10 ** (-(3 - code) * 0.7 / 20) for code in range(4)]
+    ohms = [550.0 * 10 ** (-(3 - code) * 0.7 / 20) for code in range(4)]
     ohms[1], ohms[2] = ohms[2], ohms[1]
     with pytest.raises(StudyError, match="does not rise"):
-        tia_margin.judge_codes(codes_of(ohms, [19000.0 / ohm for ohm in ohms]), 19000.0)
+        tia_margin.judge_codes(codes_of(ohms, [11000.0 / ohm for ohm in ohms]), 11000.0)
 
 
 # ----------------------------------------------------------------------------
 # Run folders
 # ----------------------------------------------------------------------------
 
-DRAWN = tia_margin.study_netlist(CORE, LAYOUT, 3.6, 5.0)
+DRAWN = tia_margin.study_netlist(CORE, LAYOUT, 4.0, 3.6)
 
 
 def run_folders(tmp_path, corners=("tt",)):
@@ -180,6 +225,7 @@ def printed():
 def test_figures_are_those_of_the_post(tmp_path):
     found = tia_margin.corner_figures(run_folders(tmp_path), "tt", DRAWN)
     assert sorted(found) == sorted(figure for figure, *_ in tia_margin.COLUMNS)
+    assert sorted(printed()) == sorted(found)
     for name, value in printed().items():
         assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-6)
 
@@ -205,24 +251,25 @@ def test_missing_file_fails(tmp_path, name):
         tia_margin.corner_figures(folders, "tt", DRAWN)
 
 
-@pytest.mark.parametrize("name, old, new", [
-    ("tia_ac.raw",    "Plotname: AC Analysis", "Plotname: Noise Analysis"),
-    ("tia_ac.raw",    "No. Points: 401", "No. Points: 402"),
-    ("tia_noise.raw", "\t0\tfrequency", "\t0\tfreq"),
-    ("tia_op.raw",    "Values:\n 0\t", "Values:\n 0\tgarbled"),
+@pytest.mark.parametrize("name, old, new, says", [
+    ("tia_ac.raw",    "Plotname: AC Analysis", "Plotname: Noise Analysis", "corner tt"),
+    ("tia_ac.raw",    "No. Points: 401", "No. Points: 402", "corner tt"),
+    ("tia_noise.raw", "\t0\tfrequency", "\t0\tfreq", "corner tt"),
+    ("tia_op.raw",    "Values:\n 0\t", "Values:\n 0\tgarbled", "corner tt"),
+    ("cells.spice",   ".ends rgc_tia", "", "has no .ends"),
 ])
-def test_garbled_run_folder_fails(tmp_path, name, old, new):
+def test_garbled_run_folder_fails(tmp_path, name, old, new, says):
     folders = run_folders(tmp_path)
     path = folders / "tt" / name
     text = path.read_text()
     assert old in text, old
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(StudyError, match="corner tt"):
+    with pytest.raises(StudyError, match=says):
         tia_margin.corner_figures(folders, "tt", DRAWN)
 
 
-@pytest.mark.parametrize("netlist", [tia_margin.study_netlist(CORE, PLAN, 3.6, 5.0),
-                                     tia_margin.study_netlist(CORE, LAYOUT, 2.77, 5.65),
+@pytest.mark.parametrize("netlist", [tia_margin.study_netlist(CORE, PLAN, 4.0, 3.6),
+                                     tia_margin.study_netlist(CORE, LAYOUT, 3.085, 4.07),
                                      CORE])
 def test_run_of_another_netlist_fails(tmp_path, netlist):
     with pytest.raises(StudyError, match="is not the study's rgc_tia"):
@@ -290,6 +337,50 @@ def test_limits_are_the_corner_rows():
     table["spec"] = [row for row in table["spec"] if row["name"] != "noise"]
     with pytest.raises(StudyError, match="no corner row of in_avg_pa"):
         tia_margin.limits(table)
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+COMMAND = "python3 benches/tia_margin.py --out x.md"
+
+
+def document(estimate, table):
+    codes, drawn = tia_margin.choose_codes(kit_law)
+    return tia_margin.document(estimate, codes, drawn, {"drawn": table}, BOUNDS, COMMAND).split("\n")
+
+
+def test_document_names_its_generator_command_and_commit():
+    first = document("layout", table_with("bw_ghz", 18.0))[0]
+    assert first == (f"Generated by benches/tia_margin.py with `{COMMAND}` at commit "
+                     f"{tia_margin.revision.commit(REPO)}. Do not edit this file.")
+    assert re.fullmatch(r"Generated by .* at commit [0-9a-f]{7,}( with uncommitted changes)?\. Do not edit this file\.",
+                        first)
+    written = (REPO / "doc" / "tia_margin.md").read_text().split("\n")[0]
+    assert written.startswith("Generated by benches/tia_margin.py with "
+                              "`python3 benches/tia_margin.py --out doc/tia_margin.md` at commit ")
+
+
+def test_document_lists_each_estimate_with_its_source():
+    layout = document("layout", table_with("bw_ghz", 18.0))
+    assert "| GN | OUT | 10.6 | 13.78 | extraction plus 30 % |" in layout
+    assert "| OUT | none | none | 15.00 | plan, section 4.4 |" in layout
+    plan = document("plan", table_with("bw_ghz", 18.0))
+    assert "| gain node | GN | 15 |" in plan and "| OUT | OUT | 15 |" in plan
+
+
+@pytest.mark.parametrize("figure, value, shown", [
+    ("bw_ghz",    14.99, "14.99** (slow_hot)"),
+    ("bw_ghz",    16.49, "16.49* (slow_hot)"),
+    ("bw_ghz",    16.5,  "16.50 (slow_hot)"),
+    ("vce_max_v", 1.601, "1.601** (slow_hot)"),
+    ("vce_max_v", 1.6,   "1.600 (slow_hot)"),
+])
+def test_document_marks_worst_figures_just_past_each_bound(figure, value, shown):
+    row = next(line for line in document("layout", table_with(figure, value)) if line.startswith("| as drawn |"))
+    index = 1 + [name for name, *_ in tia_margin.COLUMNS].index(figure)
+    assert row.strip("| ").split(" | ")[index] == shown
 
 
 # ----------------------------------------------------------------------------

@@ -4,18 +4,23 @@
 XQ1 X B1 IN VSS npn13G2 Nx=1
 XRC2 VCC B1 VSS rppd w=1e-6 l=10e-6 m=1 b=0
 XRE IN VSS VSS rppd w=1e-6 l=4.6e-6 m=1 b=0
-XQ4 OUT X B3 VSS npn13G2 Nx=1
-XRF OUT X VSS rppd w=2e-6 l=3.6e-6 m=1 b=0
-XMPD PG PG VCC VCC sg13_hv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+XQ4 GN X B3 VSS npn13G2 Nx=2
+XRF GN X VSS rppd w=2e-6 l=4e-6 m=1 b=0
+XQ5 C5 GN OUT VSS npn13G2 Nx=2
+XRC5 VCC C5 VSS rppd w=2e-6 l=7e-6 m=1 b=0
+XR5S OUT VSS VSS rppd w=2e-6 l=15e-6 m=1 b=0
+XMPD PG PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
 XQB PG B3 VSS VSS npn13G2 Nx=1
-XMPX X PX VCC VCC sg13_hv_pmos w=25e-6 l=0.5e-6
-+ ng=10 m=1
-XMPXD PX PX VCC VCC sg13_hv_pmos w=2.5e-6 l=0.5e-6 ng=1 m=1
+XMPX X PX VCC VCC sg13_hv_pmos w=35e-6 l=0.7e-6
++ ng=14 m=1
+XMPXD PX PX VCC VCC sg13_hv_pmos w=2.5e-6 l=0.7e-6 ng=1 m=1
 XCPX VCC PX cap_cmim w=30e-6 l=30e-6 m=1
-XQXM PX XREF EXM VSS npn13G2 Nx=1
-XRXM EXM VSS VSS rppd w=1e-6 l=18.3e-6 m=1 b=0
-XQXD XREF XREF EXD VSS npn13G2 Nx=1
-XRXD EXD VSS VSS rppd w=1e-6 l=12.4e-6 m=1 b=0
-XMPXR XREF PG VCC VCC sg13_hv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+XQXM_1 PX XREF EXM VSS npn13G2 Nx=1
+XQXM_2 PX XREF EXM VSS npn13G2 Nx=1
+XRXM_1 EXM EXM_1 VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XRXM_2 EXM_1 VSS VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
+XQXD_1 XREF XREF EXD VSS npn13G2 Nx=1
+XQXD_2 XREF XREF EXD VSS npn13G2 Nx=1
+XRXD EXD VSS VSS rppd w=1e-6 l=6.6e-6 m=1 b=0
+XMPXR XREF PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
 .ends
-

@@ -2,26 +2,23 @@
 * rgc_tia
 .subckt rgc_tia IN OUT VCC VSS
 XQ1 X B1 IN VSS npn13G2 nx=1
-XQ2 C2 IN VSS VSS npn13G2 nx=2
+XQ2 C2 IN VSS VSS npn13G2 nx=3
 XQ2C B1 VCAS C2 VSS npn13G2 nx=1
-XRE IN VSS VSS rppd w=1e-6 l=4.6e-6 m=1 b=0
+XRE IN VSS VSS rppd w=1e-6 l=4.55e-6 m=1 b=0
 XRC2 VCC B1 VSS rppd w=1e-6 l=10e-6 m=1 b=0
-XRD B1 D VSS rppd w=4e-6 l=4.5e-6 m=1 b=0
+XRD B1 D VSS rppd w=4e-6 l=5.5e-6 m=1 b=0
 XCD_1 D VSS cap_cmim w=16e-6 l=16e-6 m=1
 XCD_2 D VSS cap_cmim w=16e-6 l=16e-6 m=1
-XQ4 OUT X B3 VSS npn13G2 nx=1
-XQ3_1 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_2 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_3 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_4 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_5 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_6 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_7 C3 B3 VSS VSS npn13G2 nx=1
-XQ3_8 C3 B3 VSS VSS npn13G2 nx=1
-XQ3C OUT VCAS C3 VSS npn13G2 nx=2
-XRC3 VCC OUT VSS rppd w=2e-6 l=5e-6 m=1 b=0
-XRF OUT X VSS rppd w=2e-6 l=3.6e-6 m=1 b=0
-XCF OUT X cap_cmim w=5e-6 l=5e-6 m=1
+XQ4 GN X B3 VSS npn13G2 nx=2
+XQ3 C3 B3 VSS VSS npn13G2 nx=9
+XQ3C GN VCAS C3 VSS npn13G2 nx=2
+XRC3 VCC GN VSS rppd w=2e-6 l=5e-6 m=1 b=0
+XRF GN X VSS rppd w=2e-6 l=4e-6 m=1 b=0
+XCF GN X cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XQ5 C5 GN OUT VSS npn13G2 nx=2
+XRC5 VCC C5 VSS rppd w=2e-6 l=8e-6 m=1 b=0
+XCB5 C5 VSS cap_cmim w=22e-6 l=22e-6 m=1
+XR5S OUT VSS VSS rppd w=2e-6 l=17e-6 m=1 b=0
 XQA CA1 NA VSS VSS npn13G2 nx=1
 XQAD CA CA CA1 VSS npn13G2 nx=1
 XRR NA VSS VSS rppd w=0.5e-6 l=23e-6 m=1 b=0
@@ -33,7 +30,7 @@ XMPB NB PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
 XQNB NB NB ENB VSS npn13G2 nx=1
 XRNB ENB VSS VSS rppd w=1e-6 l=8.2e-6 m=1 b=0
 XQ4S B3 NB E4S VSS npn13G2 nx=6
-XR4S E4S VSS VSS rppd w=2e-6 l=4.1e-6 m=1 b=0
+XR4S E4S VSS VSS rppd w=2e-6 l=2.3e-6 m=1 b=0
 XMPC VCAS PG VCC VCC sg13_hv_pmos w=20e-6 l=1e-6 ng=2 m=1
 XQD1 VCAS VCAS N1 VSS npn13G2 nx=1
 XQD2 N1 N1 VSS VSS npn13G2 nx=1
@@ -56,6 +53,7 @@ CEST_B1 B1 VSS 9.23f
 CEST_C2 C2 VSS 6.5f
 CEST_B3 B3 VSS 24.18f
 CEST_C3 C3 VSS 16.9f
-CEST_OUT OUT VSS 13.78f
+CEST_GN GN VSS 13.78f
 CEST_VCAS VCAS VSS 22.62f
+CEST_OUT OUT VSS 15f
 .ends rgc_tia
