@@ -14,7 +14,7 @@ FUSES    := fuse_link
 CELLS    := $(PAIRS) $(RINGS) $(RARRAYS) $(MIMS) $(FUSES)
 BLOCKS   := rgc_tia
 SCHEMATICS := fuse_read
-BENCHES  := tia_ac_tb tia_op_tb tia_step_tb fuse_read_tb
+BENCHES  := tia_ac_tb tia_op_tb tia_step_tb tia_codes_tb tia_trim_tb fuse_read_tb
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png) $(BLOCKS:%=doc/images/%.png)
 

@@ -339,6 +339,7 @@ class Router:
         if unknown:
             raise RouteError(f"no pins for the nets {unknown} of the route order")
         taken = self.connect_pins()
+        self.taken = taken
         names = list(order or []) + [name for name in self.names if name not in (order or [])]
         for name in names:
             if name not in taken:
@@ -409,9 +410,13 @@ class Router:
     def label(self, name, text=None):
         """A label of the net on the metal of its first access node."""
         paths = self.found.get(name)
-        if not paths:
+        if paths:
+            z, i, j = paths[0][0]
+        elif name in self.found and getattr(self, "taken", {}).get(name):
+            # a net of one pin has no route, only the stub to its access node
+            z, i, j = self.taken[name][0]
+        else:
             raise RouteError(f"{name} has no route to label")
-        z, i, j = paths[0][0]
         draw.label(self.cell, LAYERS[z], text or name, self.point(i, j))
 
 

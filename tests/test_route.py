@@ -234,6 +234,17 @@ def test_label_on_the_net_metal(text):
     assert not cluster[name].interacting(probe).is_empty(), f"label {found.string} off the net's {name}"
 
 
+def test_label_of_a_net_of_one_pin():
+    case = Case([("A", LEFT_LOW), ("A", RIGHT_LOW), ("C", RIGHT_HIGH)]).route()
+    case.router.label("C")
+    placed = [(name, found) for name in ROUTING for found in texts(case, name) if found.string == "C"]
+    assert len(placed) == 1
+    name, found = placed[0]
+    point = found.trans.disp
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    assert not case.net("C")[name].interacting(probe).is_empty(), f"label C off the net's {name}"
+
+
 def test_label_of_a_net_without_route():
     case = Case([("A", LEFT_LOW), ("A", RIGHT_LOW)]).route()
     with pytest.raises(RouteError, match="B has no route"):

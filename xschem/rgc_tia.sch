@@ -8,6 +8,8 @@ C {devices/iopin.sym} -600 0 0 1 {name=p1 sim_pinnumber=1 lab=IN}
 C {devices/iopin.sym} -600 100 0 1 {name=p2 sim_pinnumber=2 lab=OUT}
 C {devices/iopin.sym} -600 200 0 1 {name=p3 sim_pinnumber=3 lab=VCC}
 C {devices/iopin.sym} -600 300 0 1 {name=p4 sim_pinnumber=4 lab=VSS}
+C {devices/iopin.sym} -600 400 0 1 {name=p5 sim_pinnumber=5 lab=TRIM0}
+C {devices/iopin.sym} -600 500 0 1 {name=p6 sim_pinnumber=6 lab=TRIM1}
 T {input stage and local loop} -100 -150 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=X}
@@ -61,7 +63,7 @@ C {devices/lab_pin.sym} 1300 430 0 0 {name=l62 sig_type=std_logic lab=GN}
 C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RF w=2e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l63 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l64 sig_type=std_logic lab=X}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CF model=cap_cmim w=3.05e-6 l=3.05e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 370 0 0 {name=l65 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l66 sig_type=std_logic lab=X}
 T {output follower outside the loop, collector rppd bypassed by CB5} 1650 250 0 0 0.4 0.4 {}
@@ -204,3 +206,110 @@ C {devices/lab_pin.sym} 1220 1530 0 1 {name=l143 sig_type=std_logic lab=XREF}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l144 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l145 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l146 sig_type=std_logic lab=VCC}
+T {trim legs: rppd and cap_cmim from GN, sg13_hv_pmos switch at X, gate and n-well through rppd} -100 2050 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2200 0 0 {name=CL0 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 2170 0 0 {name=l179 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 400 2230 0 0 {name=l180 sig_type=std_logic lab=L0}
+C {sg13g2_pr/cap_cmim.sym} 500 2200 0 0 {name=CL1 model=cap_cmim w=2.55e-6 l=2.55e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2170 0 0 {name=l181 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 500 2230 0 0 {name=l182 sig_type=std_logic lab=L1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2200 0 0 {name=MS0 model=sg13_hv_pmos spiceprefix=X w=12e-6 l=0.45e-6 ng=2 m=1}
+C {devices/lab_pin.sym} 720 2230 0 1 {name=l183 sig_type=std_logic lab=L0}
+C {devices/lab_pin.sym} 680 2200 0 0 {name=l184 sig_type=std_logic lab=G0}
+C {devices/lab_pin.sym} 720 2170 0 1 {name=l185 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 720 2200 0 1 {name=l186 sig_type=std_logic lab=W}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MS1 model=sg13_hv_pmos spiceprefix=X w=24e-6 l=0.45e-6 ng=4 m=1}
+C {devices/lab_pin.sym} 920 2230 0 1 {name=l187 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l188 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l189 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 920 2200 0 1 {name=l190 sig_type=std_logic lab=W}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RL0_1 w=1e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2570 0 0 {name=l215 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 0 2630 0 0 {name=l216 sig_type=std_logic lab=L0_1}
+C {sg13g2_pr/rppd.sym} 100 2600 0 0 {name=RL0_2 w=1e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 2570 0 0 {name=l217 sig_type=std_logic lab=L0_1}
+C {devices/lab_pin.sym} 100 2630 0 0 {name=l218 sig_type=std_logic lab=L0_2}
+C {sg13g2_pr/rppd.sym} 200 2600 0 0 {name=RL0_3 w=1e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 2570 0 0 {name=l219 sig_type=std_logic lab=L0_2}
+C {devices/lab_pin.sym} 200 2630 0 0 {name=l220 sig_type=std_logic lab=L0_3}
+C {sg13g2_pr/rppd.sym} 300 2600 0 0 {name=RL0_4 w=1e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 2570 0 0 {name=l221 sig_type=std_logic lab=L0_3}
+C {devices/lab_pin.sym} 300 2630 0 0 {name=l222 sig_type=std_logic lab=L0}
+C {sg13g2_pr/rppd.sym} 400 2600 0 0 {name=RL1_1 w=1e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 2570 0 0 {name=l223 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 400 2630 0 0 {name=l224 sig_type=std_logic lab=L1_1}
+C {sg13g2_pr/rppd.sym} 500 2600 0 0 {name=RL1_2 w=1e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 2570 0 0 {name=l225 sig_type=std_logic lab=L1_1}
+C {devices/lab_pin.sym} 500 2630 0 0 {name=l226 sig_type=std_logic lab=L1}
+C {sg13g2_pr/rppd.sym} 0 2400 0 0 {name=RG0_1 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l227 sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l228 sig_type=std_logic lab=G0_1}
+C {sg13g2_pr/rppd.sym} 100 2400 0 0 {name=RG0_2 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 2370 0 0 {name=l229 sig_type=std_logic lab=G0_1}
+C {devices/lab_pin.sym} 100 2430 0 0 {name=l230 sig_type=std_logic lab=G0_2}
+C {sg13g2_pr/rppd.sym} 200 2400 0 0 {name=RG0_3 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 2370 0 0 {name=l231 sig_type=std_logic lab=G0_2}
+C {devices/lab_pin.sym} 200 2430 0 0 {name=l232 sig_type=std_logic lab=G0_3}
+C {sg13g2_pr/rppd.sym} 300 2400 0 0 {name=RG0_4 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=l233 sig_type=std_logic lab=G0_3}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=l234 sig_type=std_logic lab=G0_4}
+C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RG0_5 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l235 sig_type=std_logic lab=G0_4}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l236 sig_type=std_logic lab=G0_5}
+C {sg13g2_pr/rppd.sym} 500 2400 0 0 {name=RG0_6 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 2370 0 0 {name=l237 sig_type=std_logic lab=G0_5}
+C {devices/lab_pin.sym} 500 2430 0 0 {name=l238 sig_type=std_logic lab=G0_6}
+C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=RG0_7 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l239 sig_type=std_logic lab=G0_6}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=l240 sig_type=std_logic lab=G0_7}
+C {sg13g2_pr/rppd.sym} 700 2400 0 0 {name=RG0_8 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 2370 0 0 {name=l241 sig_type=std_logic lab=G0_7}
+C {devices/lab_pin.sym} 700 2430 0 0 {name=l242 sig_type=std_logic lab=G0}
+C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RG1_1 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l243 sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l244 sig_type=std_logic lab=G1_1}
+C {sg13g2_pr/rppd.sym} 900 2400 0 0 {name=RG1_2 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=l245 sig_type=std_logic lab=G1_1}
+C {devices/lab_pin.sym} 900 2430 0 0 {name=l246 sig_type=std_logic lab=G1_2}
+C {sg13g2_pr/rppd.sym} 1000 2400 0 0 {name=RG1_3 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 2370 0 0 {name=l247 sig_type=std_logic lab=G1_2}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=l248 sig_type=std_logic lab=G1_3}
+C {sg13g2_pr/rppd.sym} 1100 2400 0 0 {name=RG1_4 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 2370 0 0 {name=l249 sig_type=std_logic lab=G1_3}
+C {devices/lab_pin.sym} 1100 2430 0 0 {name=l250 sig_type=std_logic lab=G1_4}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RG1_5 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l251 sig_type=std_logic lab=G1_4}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l252 sig_type=std_logic lab=G1_5}
+C {sg13g2_pr/rppd.sym} 1300 2400 0 0 {name=RG1_6 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 2370 0 0 {name=l253 sig_type=std_logic lab=G1_5}
+C {devices/lab_pin.sym} 1300 2430 0 0 {name=l254 sig_type=std_logic lab=G1_6}
+C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RG1_7 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 2370 0 0 {name=l255 sig_type=std_logic lab=G1_6}
+C {devices/lab_pin.sym} 1400 2430 0 0 {name=l256 sig_type=std_logic lab=G1_7}
+C {sg13g2_pr/rppd.sym} 1500 2400 0 0 {name=RG1_8 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 2370 0 0 {name=l257 sig_type=std_logic lab=G1_7}
+C {devices/lab_pin.sym} 1500 2430 0 0 {name=l258 sig_type=std_logic lab=G1}
+C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RW_1 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 2370 0 0 {name=l259 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 1600 2430 0 0 {name=l260 sig_type=std_logic lab=W_1}
+C {sg13g2_pr/rppd.sym} 1700 2400 0 0 {name=RW_2 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1700 2370 0 0 {name=l261 sig_type=std_logic lab=W_1}
+C {devices/lab_pin.sym} 1700 2430 0 0 {name=l262 sig_type=std_logic lab=W_2}
+C {sg13g2_pr/rppd.sym} 1800 2400 0 0 {name=RW_3 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 2370 0 0 {name=l263 sig_type=std_logic lab=W_2}
+C {devices/lab_pin.sym} 1800 2430 0 0 {name=l264 sig_type=std_logic lab=W_3}
+C {sg13g2_pr/rppd.sym} 1900 2400 0 0 {name=RW_4 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1900 2370 0 0 {name=l265 sig_type=std_logic lab=W_3}
+C {devices/lab_pin.sym} 1900 2430 0 0 {name=l266 sig_type=std_logic lab=W_4}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RW_5 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 2370 0 0 {name=l267 sig_type=std_logic lab=W_4}
+C {devices/lab_pin.sym} 2000 2430 0 0 {name=l268 sig_type=std_logic lab=W_5}
+C {sg13g2_pr/rppd.sym} 2100 2400 0 0 {name=RW_6 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 2370 0 0 {name=l269 sig_type=std_logic lab=W_5}
+C {devices/lab_pin.sym} 2100 2430 0 0 {name=l270 sig_type=std_logic lab=W_6}
+C {sg13g2_pr/rppd.sym} 2200 2400 0 0 {name=RW_7 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 2370 0 0 {name=l271 sig_type=std_logic lab=W_6}
+C {devices/lab_pin.sym} 2200 2430 0 0 {name=l272 sig_type=std_logic lab=W_7}
+C {sg13g2_pr/rppd.sym} 2300 2400 0 0 {name=RW_8 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2300 2370 0 0 {name=l273 sig_type=std_logic lab=W_7}
+C {devices/lab_pin.sym} 2300 2430 0 0 {name=l274 sig_type=std_logic lab=W}

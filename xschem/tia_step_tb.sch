@@ -8,7 +8,9 @@ C {rgc_tia.sym} 0 0 0 0 {name=XDUT}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l2 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 0 -60 0 0 {name=l3 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 0 60 0 0 {name=l4 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} 0 80 0 0 {name=l4 sig_type=std_logic lab=0}
+C {devices/lab_pin.sym} -80 20 0 0 {name=l13 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} -80 40 0 0 {name=l14 sig_type=std_logic lab=VCC}
 C {devices/vsource.sym} -400 0 0 0 {name=VCC value="\{vdd\}" savecurrent=false}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l5 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l6 sig_type=std_logic lab=0}
@@ -23,3 +25,4 @@ C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l12 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -400 120 0 0 {name=CONTROL only_toplevel=false value=".include $ROOT/benches/tia_step.ctl"}
 T {20 uA photocurrent step at 100 ps} -400 -160 0 0 0.4 0.4 {}
+T {trim code 3, TRIM0 and TRIM1 at VCC} -80 100 0 0 0.2 0.2 {}

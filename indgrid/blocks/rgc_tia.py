@@ -10,7 +10,7 @@ from indgrid.cells.hbt_pair import hbt_pair
 from indgrid.cells.rppd_array import rppd_array
 from indgrid.route import Pin, route_all
 
-PORTS = ("IN", "OUT", "VCC", "VSS")
+PORTS = ("IN", "OUT", "VCC", "VSS", "TRIM0", "TRIM1")
 
 # ----------------------------------------------------------------------------
 # Devices and their nets
@@ -56,6 +56,8 @@ RESISTORS = {
     "RNB": (1.0, 8.2,  1, (1,),   [("ENB", "VSS")]),
     "R4S": (2.0, 2.3,  1, (1,),   [("E4S", "VSS")]),
     "RX":  (1.0, 3.3,  1, (2, 3), [("EXD", "VSS"), ("EXM", "VSS")]),
+    "RL":  (1.0, 5.2,  2, (1, 2), [("GN", "L1"), ("GN", "L0")]),
+    "RB":  (0.5, 12.5, 8, (1, 1, 1), [("TRIM0", "G0"), ("TRIM1", "G1"), ("VCC", "W")]),
 }
 
 # sg13_hv_pmos: w, l, fingers, drain, gate (sources and wells at VCC)
@@ -76,9 +78,19 @@ GROUPS = {
     "MPXG": ["MPX"],
 }
 
+# Trim switches in one n-well of their own, biased through RB: w, l, fingers,
+# source, drain, gate
+SWITCHES = {
+    "MS0": (12.0, 0.45, 2, "X", "L0", "G0"),
+    "MS1": (24.0, 0.45, 4, "X", "L1", "G1"),
+}
+SWITCH_WELL = ("MSW", "W")
+
 # cap_cmim: w, l, top plate, bottom plate; CD is a mim_bank of one section
 CAPS = {
-    "CF":  (3.6,  3.6,  "GN",  "X"),
+    "CF":  (3.05, 3.05, "GN",  "X"),
+    "CL0": (1.8,  1.8,  "GN",  "L0"),
+    "CL1": (2.55, 2.55, "GN",  "L1"),
     "CB5": (22.0, 22.0, "C5",  "VSS"),
     "CPX": (30.0, 30.0, "VCC", "PX"),
 }
@@ -86,8 +98,8 @@ DAMPING = ("CD", 16.0, 16.0, (2,), "D", "VSS")
 
 # Rows from the top; the gap between parts and rows leaves room for routes
 ROWS = [
-    ["PMOS"],
-    ["RD", "RC2", "Q2C", "MPXG", "CF", "RC3", "Q3C", "Q5", "RC5"],
+    ["PMOS", "RB"],
+    ["RD", "RC2", "Q2C", "MPXG", "MSW", "CF", "CL0", "CL1", "RL", "RC3", "Q3C", "Q5", "RC5"],
     ["RE", "Q2", "Q1", "Q4", "Q4S", "RF", "Q3"],
     ["R4S", "QNB", "RNB", "QD1", "QD2", "QA", "QAD", "QB", "RR", "QXF", "RX", "R5S"],
     ["CD", "CPX", "CB5"],
@@ -96,8 +108,8 @@ GAP = 3.0
 
 # Signal nets go first, shortest and most sensitive ahead of the rest, and
 # keep other nets one grid step further away than the spacing
-HALO  = ["IN", "X", "B1", "C2", "B3", "C3", "GN", "OUT"]
-ORDER = ["IN", "X", "B1", "C2", "B3", "C3", "GN", "OUT", "C5", "D", "VCAS", "PX", "XREF", "EXD", "EXM",
+HALO  = ["IN", "X", "B1", "C2", "B3", "C3", "GN", "OUT", "L0", "L1"]
+ORDER = ["IN", "X", "B1", "C2", "B3", "C3", "GN", "OUT", "L0", "L1", "C5", "D", "G0", "G1", "W", "TRIM0", "TRIM1", "VCAS", "PX", "XREF", "EXD", "EXM",
          "PG", "CA", "CA1", "NA", "NB", "ENB", "E4S", "N1", "VCC", "VSS"]
 
 
@@ -148,6 +160,16 @@ def build_parts(layout):
         for part, drain, gate in devices:
             nets.update({f"{part.cell.name}.S": "VCC", f"{part.cell.name}.D": drain, f"{part.cell.name}.G": gate})
         built[group] = (cell, [(nets[terminal], layer, box) for terminal, layer, box in cell.pins])
+
+    group, well = SWITCH_WELL
+    devices = []
+    for name, (w, l, fingers, source, drain, gate) in SWITCHES.items():
+        devices.append((parts.pmos(layout, f"rgc_tia_{name}", w, l, fingers), source, drain, gate))
+    cell = parts.pmos_group(layout, f"rgc_tia_{group}", [part for part, _, _, _ in devices])
+    nets = {"VCC": well}
+    for part, source, drain, gate in devices:
+        nets.update({f"{part.cell.name}.S": source, f"{part.cell.name}.D": drain, f"{part.cell.name}.G": gate})
+    built[group] = (cell, [(nets[terminal], layer, box) for terminal, layer, box in cell.pins])
 
     for name, (w, l, upper, lower) in CAPS.items():
         part = parts.cap(layout, f"rgc_tia_{name}", w, l)
