@@ -368,7 +368,9 @@ def measure_rc1(text, length):
 # Capacitance at X
 # ----------------------------------------------------------------------------
 
-TOP_NETS = {"in": "in", "out": "out", "vcc": "vcc", "vss": "0"}
+# Ports of the core and the nets of the operating deck. The trim pins sit at
+# VCC as in the product benches, code 3 with both legs off.
+TOP_NETS = {"in": "in", "out": "out", "vcc": "vcc", "vss": "0", "trim0": "vcc", "trim1": "vcc"}
 
 
 def split_feed(cells, names):
@@ -500,7 +502,8 @@ def shown(value, decimals):
 
 def document(tables, length, runs, command):
     heads = ["Feed", "Corner", "RC1 l (um)"] + [name for _, name, _ in COLUMNS]
-    text = (f"The table gives both feeds of node X of {CELL} at the five corners, simulated on the schematic. "
+    text = (f"The table gives both feeds of node X of {CELL} at the five corners, simulated on the schematic "
+            f"with TRIM0 and TRIM1 at VCC, the trim code with both legs off, as in the product's benches. "
             f"MPX is the product's sg13_hv_pmos mirror. RC1 is an rppd resistor from VCC to X, 2 um wide and "
             f"{length:g} um long, the length at which the Rf current at tt came within {RF_LIMIT:g} uA of zero "
             f"in {runs} runs of the op bench. The figures come from signoff sim of the ac, op and xcap benches of "

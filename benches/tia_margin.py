@@ -1,5 +1,5 @@
 # ============================================================================
-# tia_margin.py -- TIA speed margin with the layout estimate and codes
+# tia_margin.py -- TIA speed margin with the layout estimate and trim
 # ============================================================================
 
 import argparse
@@ -81,7 +81,7 @@ GROUND    = "VSS"
 # Drawn feedback pair of the schematic, lengths in um
 RF_WIDTH   = 2.0
 RF_LENGTH  = 4.0
-CF_SIDE    = 3.6
+CF_SIDE    = 3.05
 RF_LINE    = re.compile(r"(?i)^(XRF\s+\S+\s+\S+\s+\S+\s+rppd\s+w=)(\S+)(\s+l=)(\S+)(\s.*)?$")
 CF_LINE    = re.compile(r"(?i)^(XCF\s+\S+\s+\S+\s+cap_cmim\s+w=)(\S+)(\s+l=)(\S+)(\s.*)?$")
 
@@ -101,6 +101,23 @@ PROBE_VOLTS  = 0.01
 PROBE_HZ     = 1e9
 
 # ----------------------------------------------------------------------------
+# Trim legs
+# ----------------------------------------------------------------------------
+
+# The codes bench runs the ac deck with the trim pins driven by the parameter
+LEGS        = "legs"
+LEGS_BENCH  = "codes"
+PARAMETER   = "trim"
+TRIM_CODES  = (0, 1, 2, 3)
+OFF_CODE    = 3
+
+# Switch of each leg and its gate net, by bit of the code
+SWITCHES    = (("XMS0", "G0"), ("XMS1", "G1"))
+DUT         = "xdut"
+SUPPLY      = "vcc"
+LEVEL_VOLTS = 1e-3
+
+# ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
 
@@ -113,6 +130,18 @@ COLUMNS = (("zt_dbohm",   "zt",      "zt, dBOhm",      2, "least"),
            ("power_mw",   "power",   "power, mW",      2, "greatest"),
            ("vce_max_v",  "vce",     "vce, V",         3, "greatest"))
 
+# Rows of the limits file at every trim code; power and vce have none
+CODE_ROWS = {"zt_dbohm":   "zt_codes",
+             "bw_ghz":     "bw_codes",
+             "in_avg_pa":  "noise_codes",
+             "peaking_db": "peaking_codes",
+             "gd_var_ps":  "gd_codes"}
+
+# Figure of the trim bench, row, heading, decimals, the worst end
+TRIM_COLUMNS = (("span_db",     "trim_span",     "span, dB",          3, "least"),
+                ("step_min_db", "trim_step_min", "least step, dB",    3, "least"),
+                ("step_max_db", "trim_step_max", "greatest step, dB", 3, "greatest"))
+
 # Design aim of issue 15; zt at the lowest code, power at fast_hot
 AIMS = {"zt_dbohm":   50.3,
         "bw_ghz":     16.5,
@@ -120,6 +149,8 @@ AIMS = {"zt_dbohm":   50.3,
         "peaking_db": 1.2,
         "gd_var_ps":  8.0,
         "power_mw":   9.5}
+AIM_CORNER = {"power_mw": "fast_hot"}
+AIM_LOWEST = ("zt_dbohm",)
 
 
 class StudyError(RuntimeError):
@@ -138,8 +169,8 @@ def schematic_folder(estimate, case):
     return FOLDER / estimate / case
 
 
-def run_folder(estimate, case):
-    return REPORTS / f"{config_path(estimate, case).stem}.sim.{BENCH}" / "spec" / BENCH
+def run_folder(estimate, case, bench=BENCH):
+    return REPORTS / f"{config_path(estimate, case).stem}.sim.{bench}" / "spec" / bench
 
 
 # ----------------------------------------------------------------------------
@@ -171,6 +202,12 @@ def study_netlist(text, capacitors, rf_length, cf_side):
         raise StudyError(f"{CELL} has no .ends")
     body = [number for number in range(first + 1, closing)
             if lines[number].split() and not lines[number].lstrip().startswith("*")]
+
+    # trim switches, drain, gate, source and n-well
+    for name, gate in SWITCHES:
+        found = [lines[number].split() for number in body if lines[number].split()[0].upper() == name]
+        if len(found) != 1 or len(found[0]) < 6 or found[0][2].upper() != gate:
+            raise StudyError(f"{CELL} has no trim switch {name} gated by {gate}")
 
     # Rf and Cf as drawn, then redrawn
     written = list(lines)
@@ -318,20 +355,24 @@ def toml_table(header, table):
         raise StudyError(str(error)) from None
 
 
-def configuration(source, estimate, case):
-    """A scratch configuration of one case: the product's limits and ac bench, one ngspice thread."""
-    benches = {bench.get("name"): bench for bench in source.get("bench", [])}
-    if BENCH not in benches or "include" not in source or "library" not in source:
-        raise StudyError(f"{CONFIG} has no bench {BENCH}, include or library")
+def configuration(source, estimate, case, bench=BENCH):
+    """A scratch configuration of one case: the product's limits and one bench, one ngspice thread."""
+    benches = {entry.get("name"): entry for entry in source.get("bench", [])}
+    if bench not in benches or "include" not in source or "library" not in source:
+        raise StudyError(f"{CONFIG} has no bench {bench}, include or library")
     library = dict(source["library"], schematic=f"{schematic_folder(estimate, case)}/{{cell}}.spice")
     path = config_path(estimate, case)
     lines = ["# " + "=" * 76, f"# {path.name} -- scratch configuration of benches/tia_margin.py", "# " + "=" * 76, "",
              f"include = {toml_value(source['include'])}", ""]
     lines += toml_table("[library]", library)
-    lines += toml_table("[[bench]]", benches[BENCH])
+    lines += toml_table("[[bench]]", benches[bench])
     lines += toml_table("[spice]", {"init": ["set num_threads=1"]})
     return "\n".join(lines)
 
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
 
 def limits(table):
     """Min and max of each corner row of the limits file that the ac bench answers."""
@@ -351,17 +392,63 @@ def limits(table):
     return found
 
 
+def code_limits(table):
+    """Min and max of each figure at every trim code; power and vce from their corner rows."""
+    found = dict(limits(table))
+    rows = {}
+    for row in table.get("spec", []):
+        if row.get("samples") or row.get("stretch"):
+            continue
+        figure = row.get("figure", "")
+        if figure.startswith(f"{LEGS_BENCH}."):
+            rows[figure.split(".", 1)[1]] = row
+    for figure, name in CODE_ROWS.items():
+        row = rows.get(figure)
+        if row is None:
+            raise StudyError(f"{LIMITS} has no row of {LEGS_BENCH}.{figure}")
+        if row["name"] != name:
+            raise StudyError(f"{LIMITS} names {LEGS_BENCH}.{figure} {row['name']}, not {name}")
+        if sorted(row.get("at", {}).get(PARAMETER, [])) != list(TRIM_CODES):
+            raise StudyError(f"{LIMITS} holds {name} at {PARAMETER} {row.get('at', {}).get(PARAMETER)}, "
+                             f"not at every code {list(TRIM_CODES)}")
+        found[figure] = (name, row.get("min"), row.get("max"))
+    return found
+
+
+def trim_limits(table):
+    """Min and max of the span and steps of the trim bench."""
+    found = {}
+    for row in table.get("spec", []):
+        figure = row.get("figure", "")
+        if figure.startswith("trim.") and not row.get("stretch"):
+            found[figure.split(".", 1)[1]] = (row["name"], row.get("min"), row.get("max"))
+    for figure, name, _, _, end in TRIM_COLUMNS:
+        if figure not in found:
+            raise StudyError(f"{LIMITS} has no row of trim.{figure}")
+        if found[figure][0] != name:
+            raise StudyError(f"{LIMITS} names trim.{figure} {found[figure][0]}, not {name}")
+        if found[figure][1 if end == "least" else 2] is None:
+            raise StudyError(f"{LIMITS} gives {name} no {'min' if end == 'least' else 'max'}")
+    return {figure: found[figure] for figure, *_ in TRIM_COLUMNS}
+
+
+def all_limits(table):
+    return {BENCH: limits(table), LEGS_BENCH: code_limits(table), "trim": trim_limits(table)}
+
+
 # ----------------------------------------------------------------------------
 # Simulations
 # ----------------------------------------------------------------------------
 
-def simulate(estimate, case):
-    """The ac bench of one case at the five corners with signoff sim; its run folder."""
+def simulate(estimate, case, bench=BENCH, sweep=None):
+    """One bench of one case at the five corners with signoff sim, over a sweep if given; its run folder."""
     config = config_path(estimate, case)
-    folder = ROOT / run_folder(estimate, case)
-    shutil.rmtree(ROOT / REPORTS / f"{config.stem}.sim.{BENCH}", ignore_errors=True)
-    command = ["signoff", "sim", str(config), BENCH, "--schematic", "--samples", "0"]
-    log = ROOT / FOLDER / f"{config.stem}.{BENCH}.log"
+    folder = ROOT / run_folder(estimate, case, bench)
+    shutil.rmtree(ROOT / REPORTS / f"{config.stem}.sim.{bench}", ignore_errors=True)
+    command = ["signoff", "sim", str(config), bench, "--schematic", "--samples", "0"]
+    if sweep:
+        command += ["--at", sweep]
+    log = ROOT / FOLDER / f"{config.stem}.{bench}.log"
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -395,27 +482,71 @@ def same_core(cells, netlist, where):
         raise StudyError(f"{where} is not the study's {CELL}; it lacks {lacking[:3] or 'nothing but differs'}")
 
 
-def corner_figures(folder, corner, netlist):
-    """The ac bench's figures of one corner's run folder, read by benches/tia_ac.py."""
-    run = Path(folder) / corner
-    if not run.is_dir():
-        raise StudyError(f"corner {corner} has no run folder {run}")
+def check_gates(run, code, where):
+    """Each switch's gate at the supply for a one in the code and at 0 V for a zero, at the run's operating point."""
+    try:
+        plot = tia_ac.read_plot(run, tia_ac.OP_FILE)
+        supply = tia_ac.op_value(plot, f"v({SUPPLY})")
+        levels = [tia_ac.op_value(plot, f"v({DUT}.{gate.lower()})") for _, gate in SWITCHES]
+    except (tia_ac.BenchError, spice.SpiceError) as error:
+        raise StudyError(f"{where}: {error}") from None
+    for bit, ((_, gate), level) in enumerate(zip(SWITCHES, levels)):
+        expected = supply if (code >> bit) & 1 else 0.0
+        if abs(level - expected) > LEVEL_VOLTS:
+            raise StudyError(f"{where}: {gate} is at {level:.6g} V, not at {expected:.6g} V of code {code}")
+
+
+def code_run(folder, corner, code):
+    """The run folder of one corner at one code, named by signoff as the corner and the swept value."""
+    pattern = re.compile(rf"{re.escape(corner)}_{PARAMETER}_(\d+)(\.0+)?")
+    found = {}
+    for path in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        match = pattern.fullmatch(path.name)
+        if match and path.is_dir():
+            found.setdefault(int(match[1]), []).append(path)
+    if len(found.get(code, [])) != 1:
+        raise StudyError(f"corner {corner} at code {code} has {len(found.get(code, []))} run folders in {folder}, "
+                         "not one")
+    strays = sorted(set(found) - set(TRIM_CODES))
+    if strays:
+        raise StudyError(f"corner {corner} has runs at {PARAMETER} {strays}, which is no code")
+    return found[code][0]
+
+
+def corner_figures(folder, corner, netlist, code=None):
+    """The ac deck's figures of one corner's run folder, read by benches/tia_ac.py.
+
+    Without a code the run is the ac bench's, whose trim pins are tied to VCC
+    and so stand at the code with both legs off.
+    """
+    if code is None:
+        run, where = Path(folder) / corner, f"corner {corner}"
+        if not run.is_dir():
+            raise StudyError(f"{where} has no run folder {run}")
+    else:
+        run, where = code_run(folder, corner, code), f"corner {corner} at code {code}"
     cells = run / tia_ac.CELLS_FILE
     if not cells.is_file():
-        raise StudyError(f"corner {corner} has no {cells}")
+        raise StudyError(f"{where} has no {cells}")
     same_core(cells.read_text(errors="replace"), netlist, cells)
     try:
         found = tia_ac.figures(run)
     except (tia_ac.BenchError, spice.SpiceError, OSError) as error:
-        raise StudyError(f"corner {corner}: {error}") from None
+        raise StudyError(f"{where}: {error}") from None
     for name, value in found.items():
         if not math.isfinite(value):
-            raise StudyError(f"corner {corner}: {name} is {value}")
+            raise StudyError(f"{where}: {name} is {value}")
+    check_gates(run, OFF_CODE if code is None else code, where)
     return found
 
 
-def case_table(folder, netlist):
-    return {corner: corner_figures(folder, corner, netlist) for corner in CORNERS}
+def case_table(folder, netlist, code=None):
+    return {corner: corner_figures(folder, corner, netlist, code) for corner in CORNERS}
+
+
+def legs_tables(folder, netlist):
+    """The corner table of each trim code from one run of the codes bench over every code."""
+    return {code: case_table(folder, netlist, code) for code in TRIM_CODES}
 
 
 def worst(values, end):
@@ -433,6 +564,32 @@ def judged(value, end, bound):
 
 
 # ----------------------------------------------------------------------------
+# Span and steps
+# ----------------------------------------------------------------------------
+
+def trim_figures(levels):
+    """zt of each code in code order, the steps from each code to the next, the span and the extreme steps.
+
+    The steps follow the code numbers whatever the order of the table, so that
+    a code out of order in zt gives a negative step.
+    """
+    if sorted(levels) != list(TRIM_CODES):
+        raise StudyError(f"zt is given at codes {sorted(levels)}, not at {list(TRIM_CODES)}")
+    ordered = [levels[code] for code in TRIM_CODES]
+    if not all(math.isfinite(level) for level in ordered):
+        raise StudyError(f"zt of the codes is {ordered}")
+    steps = [high - low for low, high in zip(ordered, ordered[1:])]
+    return dict(levels_db=ordered, steps_db=steps, span_db=ordered[-1] - ordered[0],
+                step_min_db=min(steps), step_max_db=max(steps))
+
+
+def trim_table(tables):
+    """Span and steps at each corner from the zt of each code's corner table."""
+    return {corner: trim_figures({code: table[corner]["zt_dbohm"] for code, table in tables.items()})
+            for corner in CORNERS}
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -445,8 +602,28 @@ def verdict(margin, decimals):
     return f"met by {shown(margin, decimals)}" if margin >= 0 else f"missed by {shown(-margin, decimals)}"
 
 
+def bound_words(end, bound):
+    return f"{'at least' if end == 'least' else 'at most'} {bound:g}"
+
+
 def markdown(heads, rows):
     return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def judgement(values, end, bounds, decimals):
+    """The worst key and value of a table of values, its words against the row's bounds, and whether it holds.
+
+    The far bound of a two-sided row must hold at every key too.
+    """
+    key, value = worst(values, end)
+    _, least, most = bounds
+    margin = judged(value, end, least if end == "least" else most)
+    words, holds = verdict(margin, decimals), margin >= 0
+    far, other = (most, "greatest") if end == "least" else (least, "least")
+    for name, each in values.items():
+        if far is not None and judged(each, other, far) < 0:
+            words, holds = f"missed at {name}, {shown(each, decimals)}", False
+    return key, value, words, holds
 
 
 def estimate_table(estimate):
@@ -473,42 +650,140 @@ def case_rows(table, bounds):
                                                                         ["Against the limit"], ["Aim"],
                                                                         ["Against the aim"])
     for figure, _, _, decimals, end in COLUMNS:
-        corner, value = worst({name: table[name][figure] for name in CORNERS}, end)
-        _, least, most = bounds[figure]
-        bound = least if end == "least" else most
+        values = {name: table[name][figure] for name in CORNERS}
+        corner, value, words, _ = judgement(values, end, bounds[figure], decimals)
         worst_row.append(shown(value, decimals))
         where.append(corner)
-        limit_row.append(f"{'at least' if end == 'least' else 'at most'} {bound:g}")
-        against_limit.append(verdict(judged(value, end, bound), decimals))
+        limit_row.append(bound_words(end, bounds[figure][1 if end == "least" else 2]))
+        against_limit.append(words)
         if figure in AIMS:
-            aim_row.append(f"{'at least' if end == 'least' else 'at most'} {AIMS[figure]:g}")
+            aim_row.append(bound_words(end, AIMS[figure]))
             against_aim.append(verdict(judged(value, end, AIMS[figure]), decimals))
         else:
             aim_row.append("none")
             against_aim.append("none")
-
-        # the far bound of a two-sided row holds at every corner too
-        far = most if end == "least" else least
-        for name in CORNERS:
-            if far is not None and judged(table[name][figure], "greatest" if end == "least" else "least", far) < 0:
-                against_limit[-1] = f"missed at {name}, {shown(table[name][figure], decimals)}"
     return rows + [worst_row, where, limit_row, against_limit, aim_row, against_aim]
 
 
-def document(estimate, codes, drawn, tables, bounds, command):
+def worst_rows(tables, bounds, titles):
+    """The worst corner's figure of each case, marked ** past its limit and * past only its aim."""
+    rows = []
+    for case, table in tables.items():
+        row = [titles[case]]
+        for figure, _, _, decimals, end in COLUMNS:
+            corner, value = worst({name: table[name][figure] for name in CORNERS}, end)
+            _, least, most = bounds[figure]
+            marks = "**" if judged(value, end, least if end == "least" else most) < 0 else \
+                "*" if figure in AIMS and judged(value, end, AIMS[figure]) < 0 else ""
+            row.append(f"{shown(value, decimals)}{marks} ({corner})")
+        rows.append(row)
+    return rows
+
+
+def trim_rows(trims, bounds):
+    """zt of each code, the steps and the span at each corner; then the worst of each against its row."""
+    corners = []
+    for corner in CORNERS:
+        found = trims[corner]
+        corners.append([corner] + [f"{level:.3f}" for level in found["levels_db"]]
+                       + [f"{step:.3f}" for step in found["steps_db"]] + [f"{found['span_db']:.3f}"])
+    judged_rows = []
+    for figure, row, heading, decimals, end in TRIM_COLUMNS:
+        corner, value, words, _ = judgement({name: trims[name][figure] for name in CORNERS}, end, bounds[figure],
+                                            decimals)
+        judged_rows.append([heading, shown(value, decimals), corner, row,
+                            bound_words(end, bounds[figure][1 if end == "least" else 2]), words])
+    return corners, judged_rows
+
+
+def part_summary(tables, bounds, titles, lowest, trims=None, trim_bounds=None):
+    """Rows of one part's summary, with the rows of the limits file and the aims it meets and misses."""
+    flat = {(case, corner): table[corner] for case, table in tables.items() for corner in CORNERS}
+    rows, limits_missed, aims_met, aims_missed = [], [], [], []
+    for figure, name, heading, decimals, end in COLUMNS:
+        values = {f"{titles[case]}, {corner}": found[figure] for (case, corner), found in flat.items()}
+        where, value, words, holds = judgement(values, end, bounds[figure], decimals)
+        if not holds:
+            limits_missed.append(bounds[figure][0])
+        row = [heading, shown(value, decimals), where, bounds[figure][0],
+               bound_words(end, bounds[figure][1 if end == "least" else 2]), words]
+        if figure in AIMS:
+            basis = {f"{titles[case]}, {corner}": found[figure] for (case, corner), found in flat.items()
+                     if (figure not in AIM_LOWEST or case == lowest)
+                     and AIM_CORNER.get(figure, corner) == corner}
+            where, value = worst(basis, end)
+            margin = judged(value, end, AIMS[figure])
+            (aims_met if margin >= 0 else aims_missed).append(name)
+            row += [bound_words(end, AIMS[figure]), f"{shown(value, decimals)} ({where})", verdict(margin, decimals)]
+        else:
+            row += ["none", "none", "none"]
+        rows.append(row)
+    if trims is not None:
+        for figure, name, heading, decimals, end in TRIM_COLUMNS:
+            values = {corner: trims[corner][figure] for corner in CORNERS}
+            where, value, words, holds = judgement(values, end, trim_bounds[figure], decimals)
+            if not holds:
+                limits_missed.append(name)
+            rows.append([heading, shown(value, decimals), where, name,
+                         bound_words(end, trim_bounds[figure][1 if end == "least" else 2]), words,
+                         "none", "none", "none"])
+    return rows, limits_missed, aims_met, aims_missed
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def summary_words(part, limits_missed, aims_met, aims_missed):
+    """Plain sentences of the limits and aims that one part meets and misses."""
+    if limits_missed:
+        rows = "the row" if len(limits_missed) == 1 else "the rows"
+        verb = "is" if len(limits_missed) == 1 else "are"
+        words = [f"With {part}, {rows} {listed(limits_missed)} of {LIMITS} {verb} missed, and every other row is met."]
+    else:
+        words = [f"With {part}, every row of {LIMITS} in the table below is met."]
+    if not aims_missed:
+        words.append("Every aim of issue 15 is met.")
+    elif not aims_met:
+        words.append("Every aim of issue 15 is missed.")
+    else:
+        words.append(f"Of the aims of issue 15, {listed(aims_met)} {'is' if len(aims_met) == 1 else 'are'} met "
+                     f"and {listed(aims_missed)} {'is' if len(aims_missed) == 1 else 'are'} missed.")
+    return " ".join(words)
+
+
+def legs_words(code):
+    """Which legs a code turns on; a leg is on with its pin at 0 V."""
+    on = [f"L{bit}" for bit in range(len(SWITCHES)) if not (code >> bit) & 1]
+    if not on:
+        return "both legs off"
+    return "both legs on" if len(on) == len(SWITCHES) else f"the leg {on[0]} on"
+
+
+def document(estimate, codes, drawn, tables, legs, bounds, command):
     heads = ["Corner"] + [heading for _, _, heading, _, _ in COLUMNS]
+    titles = {case: "as drawn" if case == "drawn" else f"code {case[-1]}" for case in tables}
+    leg_titles = {code: f"code {code}" for code in legs}
+    trims = trim_table(legs)
     lines = [f"Generated by benches/tia_margin.py with `{command}` at commit {revision.commit(ROOT)}. "
-             "Do not edit this file.", "", "# RGC TIA core: speed margin with the layout estimate and four codes", ""]
+             "Do not edit this file.", "",
+             "# RGC TIA core: speed margin with the layout estimate, switch-free codes and trim legs", ""]
 
     def paragraph(text):
         lines.extend(textwrap.wrap(text, 100) + [""])
 
     # conditions
     lines += ["## 1. Conditions", ""]
-    paragraph(f"Each case runs the ac bench of {CONFIG} on a copy of the schematic netlist {NETLIST} of {CELL}, "
-              f"with `signoff sim --schematic --samples 0` at the five corners, one ngspice thread a run. The copy "
-              f"adds the layout estimate as capacitors from the named nets to VSS. The estimate is a study "
-              f"condition and is never in the product.")
+    paragraph(f"The study runs two parts on a copy of the schematic netlist {NETLIST} of {CELL}, with `signoff sim "
+              f"--schematic --samples 0` at the five corners, one ngspice thread a run. The copy adds the layout "
+              f"estimate as capacitors from the named nets to VSS. The estimate is a study condition and is never "
+              f"in the product.")
+    paragraph(f"The first part holds both trim legs off and draws Rf and Cf at four switch-free codes (sections 3 to "
+              f"6). It runs the {BENCH} bench of {CONFIG}, which ties TRIM0 and TRIM1 to VCC, code {OFF_CODE}. The "
+              f"second part runs the legs as drawn at each of the four codes through the {LEGS_BENCH} bench of "
+              f"{CONFIG} (sections 7 to 9). The operating point of every run must show the gates "
+              f"{' and '.join(gate for _, gate in SWITCHES)} of the switches at the levels of its code within "
+              f"{LEVEL_VOLTS * 1000:g} mV, or the study fails.")
     if estimate == "layout":
         paragraph("The estimate is the extracted wiring capacitance of each signal net of the first core's "
                   "layout, signed off for issue 5 (doc/tia.rst, section 5.7), to the supplies and to other nets "
@@ -517,79 +792,123 @@ def document(estimate, codes, drawn, tables, bounds, command):
                   "there as OUT was its gain node, where Rf, Cf, RC3, Q3C and Q4 met. Its value therefore goes on "
                   "the gain node GN of today's core.")
         paragraph("The pin OUT, now the emitter of the follower Q5, has no extracted value from that layout. It "
-                  f"takes the plan's {PIN_FF[2]:g} fF of architecture section 4.4 as it stands, without the 30 %. "
-                  "The table below lists the capacitors and the source of each.")
+                  f"takes the plan's {PIN_FF[2]:g} fF of architecture section 4.4 as it stands, without the 30 %.")
     else:
         paragraph("The estimate is the plan's table of architecture section 4.4, which the extracted "
                   "capacitance replaces for issue 15. It is run here for comparison. The gain node's 15 fF goes "
                   "on GN, where Rf, Cf, RC3, Q3C, Q4 and the base of Q5 meet, and the pin's 15 fF on OUT, the "
-                  "emitter of Q5. The table below lists the capacitors.")
+                  "emitter of Q5.")
+    paragraph("The estimate puts no capacitor on the nets that the trim adds, L0 and L1 of the legs with the "
+              "taps of their rppd chains, the gates G0 and G1 with theirs, and the n-well W. It stays the table "
+              "below, which holds the gain node GN, where the legs join Rf and Cf, and the pin OUT. The table "
+              "lists the capacitors and the source of each.")
     lines += markdown(*estimate_table(estimate)) + [""]
 
-    # codes
+    # limits and aims
+    lines += ["## 2. Limits and aims met", ""]
+    paragraph("Each table below gives the worst figure of one part over its cases and corners against the row of "
+              f"{LIMITS} and against the aim of issue 15. The zt aim is judged at code 0, the lowest code, and "
+              "the power aim at fast_hot. vce and the span and steps have no aim.")
+    summary_heads = ["Figure", "Worst", "Where", "Row", "Limit", "Against the limit", "Aim", "Judged on",
+                     "Against the aim"]
+    rows, limits_missed, aims_met, aims_missed = part_summary(tables, bounds[BENCH], titles, "code0")
+    lines += ["### 2.1 Switch-free codes", ""]
+    paragraph(summary_words("the switch-free codes and the case as drawn", limits_missed, aims_met, aims_missed))
+    lines += markdown(summary_heads, rows) + [""]
+    rows, limits_missed, aims_met, aims_missed = part_summary(legs, bounds[LEGS_BENCH], leg_titles, TRIM_CODES[0],
+                                                              trims, bounds["trim"])
+    lines += ["### 2.2 Trim legs", ""]
+    paragraph(summary_words("the trim legs", limits_missed, aims_met, aims_missed))
+    lines += markdown(summary_heads, rows) + [""]
+
+    # switch-free codes
     product = drawn["rf_ohm"] * drawn["cf_ff"]
     span = 20 * math.log10(codes[-1]["rf_ohm"] / codes[0]["rf_ohm"])
-    lines += ["## 2. Codes", ""]
+    lines += ["## 3. Switch-free codes", ""]
     paragraph(f"The drawn core has Rf of one rppd {RF_WIDTH:g} by {RF_LENGTH:g} um ({drawn['rf_ohm']:.1f} Ohm) "
-              f"and Cf of one cap_cmim {CF_SIDE:g} by {CF_SIDE:g} um ({drawn['cf_ff']:.2f} fF). The four codes "
-              f"stand for a switch-free trim: Rf is drawn at each code's value, {SPAN_DB:g} dB apart from the "
-              f"lowest to the highest in equal steps in dB, the highest at today's Rf. Each Cf is a square "
-              f"cap_cmim whose side holds Rf times Cf at {product / 1000:.2f} ps.")
+              f"and Cf of one cap_cmim {CF_SIDE:g} by {CF_SIDE:g} um ({drawn['cf_ff']:.2f} fF). With both legs "
+              f"off, the four codes stand for a switch-free trim: Rf is drawn at each code's value, {SPAN_DB:g} dB "
+              f"apart from the lowest to the highest in equal steps in dB, the highest at today's Rf. Each Cf is a "
+              f"square cap_cmim whose side holds Rf times Cf at {product / 1000:.2f} ps. The legs stay in the copy "
+              f"as drawn.")
     paragraph(f"The rppd heads make the resistance affine in length, not proportional to it. The resistance and "
               f"capacitance are measured at tt and 27 C by a short ngspice op of a lone rppd at "
               f"{PROBE_VOLTS * 1000:g} mV and an ac of a lone cap_cmim at {PROBE_HZ / 1e9:g} GHz. Two lengths "
-              f"give {drawn['per_um_ohm']:.2f} Ohm per um and {drawn['heads_ohm']:.1f} Ohm of heads; lengths "
+              f"give {drawn['per_um_ohm']:.2f} Ohm per um and {drawn['heads_ohm']:.1f} Ohm of heads. Lengths "
               f"are rounded to {LENGTH_GRID * 1000:g} nm and sides to {SIDE_GRID * 1000:g} nm, and every code is "
-              f"measured again. The table below lists the codes; Rf spans {span:.3f} dB.")
+              f"measured again. The table below lists the codes. Rf spans {span:.3f} dB.")
     rows = [[str(code["code"]), f"{code['rf_length']:g}", f"{code['rf_ohm']:.1f}", f"{code['cf_side']:g}",
              f"{code['cf_ff']:.2f}", f"{code['rf_ohm'] * code['cf_ff'] / 1000:.3f}",
              f"{(code['rf_ohm'] * code['cf_ff'] / product - 1) * 100:+.2f}"] for code in codes]
     lines += markdown(["Code", "Rf l, um", "Rf, Ohm", "Cf side, um", "Cf, fF", "Rf Cf, ps", "Against drawn, %"],
                       rows) + [""]
 
-    # cases
-    lines += ["## 3. Figures", ""]
-    paragraph("Each table below gives the ac bench's figures of one case at the five corners, read from its run "
-              "folders by benches/tia_ac.py, then the worst corner against the limit of signoff/tia.limits.toml "
-              "and against the aim of issue 15. The zt aim is set for the lowest code, and the power aim at "
-              "fast_hot; the tables judge the worst corner of every case. vce has no aim.")
-    titles = {"drawn": "as drawn"}
+    # switch-free cases
+    lines += ["## 4. Figures with the switch-free codes", ""]
+    paragraph(f"Each table below gives the {BENCH} bench's figures of one case at the five corners, read from its "
+              f"run folders by benches/tia_ac.py, then the worst corner against the limit of {LIMITS} and against "
+              f"the aim of issue 15. The tables judge the worst corner of every case against every aim.")
     for number, (case, table) in enumerate(tables.items(), 1):
-        title = titles.get(case, f"code {case[-1]}")
         if case == "drawn":
             size = f"Rf {RF_LENGTH:g} um, Cf {CF_SIDE:g} um"
         else:
             code = codes[int(case[-1])]
             size = f"Rf {code['rf_length']:g} um, Cf {code['cf_side']:g} um"
-        lines += [f"### 3.{number} Case {title}", "", f"The table below gives the case {title} ({size}).", ""]
-        lines += markdown(heads, case_rows(table, bounds)) + [""]
+        lines += [f"### 4.{number} Case {titles[case]}", "",
+                  f"The table below gives the case {titles[case]} ({size}).", ""]
+        lines += markdown(heads, case_rows(table, bounds[BENCH])) + [""]
 
-    # worst of every case
-    lines += ["## 4. Worst figures", ""]
-    paragraph("The table below gives the worst corner's figure of each case; a figure that misses its limit is "
+    lines += ["## 5. Worst figures with the switch-free codes", ""]
+    paragraph("The table below gives the worst corner's figure of each case. A figure that misses its limit is "
               "marked with two asterisks and one that misses only the aim with one. Code 3 is the drawn core, "
               "so its run repeats the case as drawn.")
-    rows = []
-    for case, table in tables.items():
-        row = [titles.get(case, f"code {case[-1]}")]
-        for figure, _, _, decimals, end in COLUMNS:
-            corner, value = worst({name: table[name][figure] for name in CORNERS}, end)
-            _, least, most = bounds[figure]
-            marks = "**" if judged(value, end, least if end == "least" else most) < 0 else \
-                "*" if figure in AIMS and judged(value, end, AIMS[figure]) < 0 else ""
-            row.append(f"{shown(value, decimals)}{marks} ({corner})")
-        rows.append(row)
-    lines += markdown(["Case"] + heads[1:], rows) + [""]
+    lines += markdown(["Case"] + heads[1:], worst_rows(tables, bounds[BENCH], titles)) + [""]
 
-    # spans
     coded = [tables[f"code{code}"] for code in range(CODES) if f"code{code}" in tables]
     if len(coded) == CODES:
-        lines += ["## 5. Span of transimpedance", ""]
+        lines += ["## 6. Span with the switch-free codes", ""]
         spans = {corner: coded[-1][corner]["zt_dbohm"] - coded[0][corner]["zt_dbohm"] for corner in CORNERS}
         paragraph(f"The table below gives the transimpedance of the highest code less the lowest at each corner. "
                   f"It runs from {min(spans.values()):.3f} to {max(spans.values()):.3f} dB.")
         rows = [[corner, f"{spans[corner]:.3f}"] for corner in CORNERS]
         lines += markdown(["Corner", "zt span, dB"], rows) + [""]
+
+    # trim legs
+    lines += ["## 7. Figures with the trim legs", ""]
+    paragraph(f"The {LEGS_BENCH} bench runs the deck of the {BENCH} bench with TRIM0 and TRIM1 driven by the "
+              f"parameter {PARAMETER}. Code N drives TRIM0 with bit 0 of N and TRIM1 with bit 1, at VCC for a one, "
+              f"and a leg is on while its pin is at 0 V. One `signoff sim --schematic --samples 0 --at "
+              f"{PARAMETER}={','.join(str(code) for code in TRIM_CODES)}` runs every code at the five corners on "
+              f"the copy of the case as drawn, with Rf, Cf and the legs as drawn.")
+    names = [CODE_ROWS[figure] for figure, *_ in COLUMNS if figure in CODE_ROWS]
+    others = [bounds[LEGS_BENCH][figure][0] for figure, *_ in COLUMNS if figure not in CODE_ROWS]
+    paragraph(f"Each table below gives one code's figures at the five corners, then the worst corner against the "
+              f"rows {listed(names)}, which hold at every code. {listed(others).capitalize()} have no row at every "
+              f"code and are judged against the corner rows.")
+    for number, code in enumerate(TRIM_CODES, 1):
+        lines += [f"### 7.{number} Code {code}", "",
+                  f"The table below gives code {code}, with {legs_words(code)}.", ""]
+        lines += markdown(heads, case_rows(legs[code], bounds[LEGS_BENCH])) + [""]
+
+    lines += ["## 8. Worst figures with the trim legs", ""]
+    paragraph("The table below gives the worst corner's figure of each code, marked as in section 5.")
+    lines += markdown(["Code"] + heads[1:], worst_rows(legs, bounds[LEGS_BENCH], leg_titles)) + [""]
+
+    lines += ["## 9. Span and steps with the trim legs", ""]
+    corner_rows, judged_rows = trim_rows(trims, bounds["trim"])
+    spans = [trims[corner]["span_db"] for corner in CORNERS]
+    steps = [step for corner in CORNERS for step in trims[corner]["steps_db"]]
+    paragraph(f"The table below gives zt of each code at each corner, the step from each code to the next in code "
+              f"order and the span, zt of code {TRIM_CODES[-1]} less that of code {TRIM_CODES[0]}. A code out of "
+              f"order gives a negative step. The span runs from {min(spans):.3f} to {max(spans):.3f} dB and the "
+              f"steps from {min(steps):.3f} to {max(steps):.3f} dB.")
+    heads = (["Corner"] + [f"zt code {code}, dBOhm" for code in TRIM_CODES]
+             + [f"step {low} to {high}, dB" for low, high in zip(TRIM_CODES, TRIM_CODES[1:])] + ["span, dB"])
+    lines += markdown(heads, corner_rows) + [""]
+    paragraph(f"The table below gives the worst corner of the span and steps against the rows of {LIMITS}. "
+              f"Sign-off judges these rows on the trim bench, which steps the codes in one run on the extracted "
+              f"layout. The figures here come from the {LEGS_BENCH} bench with the estimate.")
+    lines += markdown(["Figure", "Worst", "Where", "Row", "Limit", "Against the limit"], judged_rows) + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
@@ -597,13 +916,18 @@ def document(estimate, codes, drawn, tables, bounds, command):
 # Study
 # ----------------------------------------------------------------------------
 
+def worst_line(name, table):
+    return f"{name:8s} " + "  ".join(f"{figure} {worst({c: table[c][figure] for c in CORNERS}, end)[1]:.3f}"
+                                     for figure, _, _, _, end in COLUMNS)
+
+
 def study(out, estimate, command):
     if not (ROOT / NETLIST).is_file():
         raise StudyError(f"no {NETLIST}; make netlists writes it")
     text = (ROOT / NETLIST).read_text()
     try:
         source = tomllib.loads((ROOT / CONFIG).read_text())
-        bounds = limits(tomllib.loads((ROOT / LIMITS).read_text()))
+        bounds = all_limits(tomllib.loads((ROOT / LIMITS).read_text()))
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{error}") from None
 
@@ -614,7 +938,7 @@ def study(out, estimate, command):
         print(f"code {code['code']}   Rf {code['rf_length']:.3f} um {code['rf_ohm']:8.2f} Ohm   "
               f"Cf {code['cf_side']:.2f} um {code['cf_ff']:7.3f} fF")
 
-    # one configuration and one run folder per case
+    # switch-free cases, one configuration and one run folder each
     sizes = {"drawn": (RF_LENGTH, CF_SIDE)}
     sizes.update({f"code{code['code']}": (code["rf_length"], code["cf_side"]) for code in codes})
     tables = {}
@@ -624,9 +948,22 @@ def study(out, estimate, command):
         (ROOT / schematic_folder(estimate, case) / f"{CELL}.spice").write_text(netlist)
         (ROOT / config_path(estimate, case)).write_text(configuration(source, estimate, case))
         tables[case] = case_table(simulate(estimate, case), netlist)
-        print(f"{case:8s} " + "  ".join(f"{figure} {worst({c: tables[case][c][figure] for c in CORNERS}, end)[1]:.3f}"
-                                       for figure, _, _, _, end in COLUMNS))
-    out.write_text(document(estimate, codes, drawn, tables, bounds, command))
+        print(worst_line(case, tables[case]))
+
+    # trim legs at every code in one run of the codes bench
+    netlist = study_netlist(text, ESTIMATES[estimate], RF_LENGTH, CF_SIDE)
+    (ROOT / schematic_folder(estimate, LEGS)).mkdir(parents=True, exist_ok=True)
+    (ROOT / schematic_folder(estimate, LEGS) / f"{CELL}.spice").write_text(netlist)
+    (ROOT / config_path(estimate, LEGS)).write_text(configuration(source, estimate, LEGS, LEGS_BENCH))
+    sweep = f"{PARAMETER}={','.join(str(code) for code in TRIM_CODES)}"
+    legs = legs_tables(simulate(estimate, LEGS, LEGS_BENCH, sweep), netlist)
+    for code in TRIM_CODES:
+        print(worst_line(f"legs {code}", legs[code]))
+    for corner, found in trim_table(legs).items():
+        print(f"trim     {corner:10s} span {found['span_db']:.3f} dB  steps "
+              + " ".join(f"{step:.3f}" for step in found["steps_db"]))
+
+    out.write_text(document(estimate, codes, drawn, tables, legs, bounds, command))
     print(f"table    {out}")
 
 

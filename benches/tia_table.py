@@ -163,7 +163,8 @@ def document(node_rows, device_rows, supply_rows, folder, command):
         "DC operating point",
         "==================",
         "",
-        f"The tables give the DC operating point of rgc_tia from its schematic at the corners {corners}.",
+        f"The tables give the DC operating point of rgc_tia from its schematic at the corners {corners}, "
+        "with TRIM0 and TRIM1 at VCC as the op bench ties them, the trim code with both legs off.",
         "",
         "Table 1 gives the voltage of every net of the core.",
         "",

@@ -27,7 +27,8 @@ runs of its read bench at the five corners and over mismatch. Rows 47 to
 59 take up entries 17 to 29 of the review of the revised core plan, and
 rows 60 to 62 were found while the faster core was designed in issue 15,
 by scratch runs with the layout estimate and sign-off runs of the
-extracted layout. Each row gives the
+extracted layout. Rows 63 to 65 were found while the trim was built in
+issue 16. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -40,11 +41,11 @@ severities of cases 11 to 27 were set here from the cases.
 ``guard_ring``, ``hbt_pair``, ``rppd_array``, ``mim_bank`` and
 ``fuse_link``, the own wire resistance extraction ``indgrid.extract``,
 their test cells, the pair, rarray and mim benches and the own guard,
-centroid and dummies checks, and the TIA core ``rgc_tia`` with its ac, op
-and step benches, laid out by ``indgrid.blocks.rgc_tia`` and signed off on
-its extracted netlist apart from the trim rows. The trim is the work of
-issue 16. The fuse read path ``fuse_read`` exists as a schematic that
-meets every fuse row, with no layout yet.
+centroid and dummies checks, and the TIA core ``rgc_tia`` with its ac, op,
+step, codes and trim benches, its output follower and its Rf trim, laid
+out by ``indgrid.blocks.rgc_tia`` and signed off on its extracted netlist.
+The fuse read path ``fuse_read`` exists as a schematic that meets every
+fuse row, with no layout yet.
 
 1.4 Row 17 changes the plan. Section 3.2 of the architecture draws two
 units a half as one ABBA row. ``hbt_pair`` now draws them as an AB over BA
@@ -649,23 +650,27 @@ The table below gives one row for each finding.
        lowest-Rf code of a switch-free trim.
      - high
      - Each leg carries its own cap_cmim so that Rf times Cf holds at
-       every code. The margin study's codes already hold it.
-     - The ``*_codes`` rows (issue 16).
-     - Not built yet.
+       every code (section 14 of ``doc/tia.rst``).
+     - The ``*_codes`` rows.
+     - Exists. Met on the extracted layout at 6a89bec.
    * - 49
      - Review entry 19. Switches of 6 and 12 um cost about 2 GHz and 7 to
        9 ps wherever they sit.
      - high
-     - None proven yet. The faster core is the first step.
-     - The ``*_codes`` and ``trim_*`` rows (issue 16).
-     - Not built yet.
+     - The faster core of issue 15, switches at X with gate and n-well
+       fed through rppd, and the switches placed beside MPX.
+     - The ``*_codes`` and ``trim_*`` rows.
+     - Exists. Met on the extracted layout at 6a89bec, bw_codes by
+       0.21 GHz. With the layout estimate of the margin study gd_codes is
+       missed by 0.33 ps at slow_hot (``doc/tia_margin.md``).
    * - 50
      - Review entry 20. The switch resistance spreads the span from 1.95
        to 2.41 dB and gives a greatest step of 0.85 dB.
      - medium
-     - Leg weights set for equal steps at the worst corner.
-     - ``trim_span`` and ``trim_step_max`` (issue 16).
-     - Not built yet.
+     - Switches of 12 and 24 um, so that their resistance is a small
+       part of each leg, and leg weights of 4 and 2 segments.
+     - ``trim_span`` and ``trim_step_max``.
+     - Exists. Span 1.84 to 2.13 dB, greatest step 0.76 dB.
    * - 51
      - Review entry 21. Rf and Cf cannot be taken from the follower's
        emitter, because the gain node would need one Vbe more than X.
@@ -707,17 +712,18 @@ The table below gives one row for each finding.
    * - 56
      - Review entry 26. A switch at the gain-node end fails four rows.
      - high
-     - First recorded trim attempt. The RF-switch bias and a trim outside
-       the loop are the next candidates.
-     - The ``*_codes`` and ``trim_*`` rows (issue 16).
-     - Not built yet.
+     - First recorded trim attempt. The switches went to X with the
+       RF-switch bias (section 14.4 of ``doc/tia.rst``).
+     - The ``*_codes`` and ``trim_*`` rows.
+     - Exists.
    * - 57
      - Review entry 27. No leg weighting meets trim_step_max when the span
        moves with the corner.
      - medium
-     - The switch is sized from the span ratio first.
-     - ``trim_span`` and ``trim_step_max`` (issue 16).
-     - Not built yet.
+     - The switch is sized from the span ratio first. The greatest span
+       is 1.16 times the least.
+     - ``trim_span`` and ``trim_step_max``.
+     - Exists.
    * - 58
      - Review entry 28. A collector resistor and a resistor sink hold Q5's
        dissipation steady at one output level only.
@@ -767,3 +773,29 @@ The table below gives one row for each finding.
        chosen for the range from no wiring to the layout estimate.
      - The sign-off run of the extracted layout.
      - Listed in ``doc/tia.rst``, section 11.
+   * - 63
+     - The trim legs, first placed beside CF with their bias resistors in
+       the last row, added 11 fF to X, 9 fF to GN and about 20 fF to each
+       bias net. The extracted layout gave 13.64 GHz at slow_cold.
+     - high: bw missed at every code
+     - The switches beside MPX and the bias resistors in the first row,
+       then Cf of 3.05 um set on the extracted netlist.
+     - The bw and bw_codes rows on the extracted layout.
+     - Exists. Met by 0.26 and 0.21 GHz.
+   * - 64
+     - A net of one pin, such as TRIM0, which reaches only its rppd, has
+       no route, and the router refused to label it, so the port had no
+       label.
+     - medium: extraction stopped
+     - Such a net is labelled on its access stub.
+     - ``tests/test_route.py``, case of one pin.
+     - Fixed.
+   * - 65
+     - The router found no via on some 0.29 um Metal2 pins, the top end of
+       a one-segment rppd leg and a VSS pin of the RX array, whose grid
+       lines fell outside the pin.
+     - medium: the block did not build
+     - None in the router. The legs are drawn as two and four segments,
+       whose ends lie together, and the parts were placed again.
+     - ``make blocks-gds`` in CI.
+     - Open in the router. A part moved by a grid step can meet it again.

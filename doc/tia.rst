@@ -8,7 +8,7 @@ indgrid RGC TIA core
 signed off on the netlist that Magic extracts from its layout, with wiring
 capacitance and no wiring resistance. The table below gives the rows of
 signoff/tia.limits.toml as measured by ``signoff run signoff/tia.toml`` at
-commit 18aef2e, at the five corners and over 30 mismatch samples at tt.
+commit 6a89bec, at the five corners, at the four trim codes for the codes rows, and over 30 mismatch samples at tt.
 The margin is the distance of the worst value from its limit. For the
 mismatch rows the table gives the worst sample against the limit.
 
@@ -29,27 +29,27 @@ mismatch rows the table gives the worst sample against the limit.
      - met
    * - bw
      - 15 GHz or more
-     - 16.32 GHz
+     - 15.26 GHz
      - slow_cold
-     - 1.32 GHz
+     - 0.26 GHz
      - met
    * - noise
      - 25 pA/rtHz or less
-     - 19.13 pA/rtHz
+     - 19.23 pA/rtHz
      - slow_hot
-     - 5.87 pA/rtHz
+     - 5.77 pA/rtHz
      - met
    * - peaking
      - 1.5 dB or less
-     - 0.008 dB
-     - fast_cold
-     - 1.49 dB
+     - 0.039 dB
+     - slow_hot
+     - 1.46 dB
      - met
    * - gd
      - 10 ps or less
-     - 5.68 ps
-     - fast_hot
-     - 4.32 ps
+     - 8.84 ps
+     - slow_hot
+     - 1.16 ps
      - met
    * - power
      - 10 mW or less
@@ -65,45 +65,93 @@ mismatch rows the table gives the worst sample against the limit.
      - met
    * - area
      - 40000 um2 or less
-     - 22527 um2
+     - 27413 um2
      - bounding box
-     - 17473 um2
+     - 12587 um2
      - met
    * - zt_mc
      - 50 dBOhm or more
-     - 53.34 dBOhm
+     - 53.36 dBOhm
      - tt
-     - 3.34 dB
+     - 3.36 dB
      - met
    * - bw_mc
      - 15 GHz or more
-     - 20.63 GHz
+     - 19.63 GHz
      - tt
-     - 5.63 GHz
+     - 4.63 GHz
      - met
    * - noise_mc
      - 25 pA/rtHz or less
-     - 15.83 pA/rtHz
+     - 16.19 pA/rtHz
      - tt
-     - 9.17 pA/rtHz
+     - 8.81 pA/rtHz
      - met
    * - peaking_mc
      - 1.5 dB or less
-     - 0.010 dB
+     - 0.198 dB
      - tt
-     - 1.49 dB
+     - 1.30 dB
      - met
    * - gd_mc
      - 10 ps or less
-     - 7.42 ps
+     - 7.30 ps
      - tt
-     - 2.58 ps
+     - 2.70 ps
      - met
    * - power_mc
      - 10 mW or less
-     - 7.69 mW
+     - 7.66 mW
      - tt
-     - 2.31 mW
+     - 2.34 mW
+     - met
+   * - zt_codes
+     - 50 dBOhm or more
+     - 50.80 dBOhm
+     - fast_cold, code 0
+     - 0.80 dB
+     - met
+   * - bw_codes
+     - 15 GHz or more
+     - 15.21 GHz
+     - slow_cold, code 2
+     - 0.21 GHz
+     - met
+   * - noise_codes
+     - 25 pA/rtHz or less
+     - 20.31 pA/rtHz
+     - slow_hot, code 0
+     - 4.69 pA/rtHz
+     - met
+   * - peaking_codes
+     - 1.5 dB or less
+     - 0.230 dB
+     - fast_hot, code 0
+     - 1.27 dB
+     - met
+   * - gd_codes
+     - 10 ps or less
+     - 9.26 ps
+     - fast_hot, code 0
+     - 0.74 ps
+     - met
+   * - trim_span
+     - 1.8 dB or more
+     - 1.836 dB
+     - fast_hot
+     - 0.036 dB
+     - met
+   * - trim_step_min
+     - 0.3 dB or more
+     - 0.575 dB
+     - fast_hot
+     - 0.275 dB
+     - met
+   * - trim_step_max
+     - 0.8 dB or less
+     - 0.758 dB
+     - slow_cold
+     - 0.042 dB
      - met
    * - rf_current (stretch)
      - -20 to 20 uA
@@ -112,12 +160,10 @@ mismatch rows the table gives the worst sample against the limit.
      - 2.97 uA
      - met
 
-1.2 The codes and trim rows need the trim legs and their benches, which
-come with the trim (issue 16), so those eight rows are not measured and
-stay on ``signoff/pending``. The stretch rows gm_boost, gm_boost_bw and
-packaged_bw have no bench yet. DRC, LVS and extraction passed in the same
-run, and the three planted faults of section 10 were each caught. The run
-ended SIGNOFF OPEN, with only the codes and trim rows open.
+1.2 The ac, op and step benches run at the default code 3, both trim
+pins at VCC. The stretch rows gm_boost, gm_boost_bw and packaged_bw have no
+bench yet. DRC, LVS and extraction passed in the same run, and the four
+planted faults of section 10 were each caught. The run ended SIGNOFF PASS.
 
 1.3 The table below gives the values at each corner from the same run,
 and, for bw and gd, the values of the schematic alone from
@@ -139,56 +185,56 @@ commit.
      - Rf current, uA
    * - tt
      - 53.43
-     - 22.36
-     - 17.95
-     - 15.68
-     - 0.004
-     - 3.71
-     - 5.31
+     - 20.88
+     - 19.60
+     - 15.77
+     - 0.006
+     - 6.16
+     - 4.55
      - 7.48
      - -7.5
    * - slow_hot
      - 53.96
-     - 16.36
-     - 13.68
-     - 19.13
-     - 0.001
-     - 4.61
-     - 8.08
+     - 15.40
+     - 14.53
+     - 19.23
+     - 0.039
+     - 8.84
+     - 4.86
      - 6.12
      - -3.0
    * - slow_cold
      - 53.73
-     - 16.32
-     - 15.36
-     - 15.06
-     - 0.001
-     - 3.78
-     - 6.76
+     - 15.26
+     - 16.21
+     - 15.18
+     - 0.003
+     - 4.97
+     - 4.49
      - 5.69
      - 12.5
    * - fast_cold
      - 52.85
-     - 30.26
-     - 22.18
-     - 12.72
-     - 0.008
-     - 5.20
-     - 4.55
+     - 28.69
+     - 25.91
+     - 12.80
+     - 0.011
+     - 6.29
+     - 5.37
      - 9.11
      - -11.8
    * - fast_hot
      - 52.73
-     - 25.51
-     - 19.70
-     - 16.31
-     - 0.008
-     - 5.68
-     - 5.56
+     - 24.43
+     - 21.68
+     - 16.42
+     - 0.009
+     - 7.25
+     - 5.99
      - 9.65
      - -17.0
 
-1.4 The schematic alone misses the bw row at slow_hot (13.68 GHz). Cf
+1.4 The schematic alone misses the bw row at slow_hot (14.53 GHz). Cf
 was chosen for the whole range from no wiring at all to the layout
 estimate of section 12, and the compensation of the core counts on the
 capacitance of its wiring. The rows hold on the extracted layout, not on
@@ -238,9 +284,8 @@ every row holds, in both polarities.
 3. Ports
 ========
 
-The core has four pins, listed in the table below. Each is labelled on
-metal in the top cell of the layout. The trim inputs come with the trim
-legs.
+The core has six pins, listed in the table below. Each is labelled on
+metal in the top cell of the layout.
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +306,10 @@ legs.
    * - VSS
      - ground
      - Ground and substrate
+   * - TRIM0, TRIM1
+     - input
+     - Trim code, TRIM1 times 2 plus TRIM0, a one at VCC and a zero at 0 V.
+       Code 3 is the default and the highest transimpedance (section 14)
 
 4. Devices
 ==========
@@ -310,7 +359,7 @@ that draws each device (section 5).
      - a row of nine units of Nx 1 in one ring, one unit
    * - RC3, RF, CF
      - rppd, rppd, cap_cmim
-     - 2 by 5 um, 2 by 4 um, 3.6 by 3.6 um
+     - 2 by 5 um, 2 by 4 um, 3.05 by 3.05 um
      - Gain stage load, feedback
      - rppd_array each, one cap_cmim
    * - Q5, RC5, CB5, R5S
@@ -318,6 +367,22 @@ that draws each device (section 5).
      - Nx 2, 2 by 8 um, 22 by 22 um, 2 by 17 um
      - Output follower, its collector load and bypass, its sink
      - one unit in its own ring, rppd_array each, one cap_cmim
+   * - RL0_1 to RL0_4, RL1_1, RL1_2, CL0, CL1
+     - rppd, cap_cmim
+     - 1 by 5.2 um each, four and two in series, 1.8 by 1.8 um, 2.55 by
+       2.55 um
+     - Trim legs from GN to L0 and L1
+     - rppd_array, ratio 1 to 2, one cap_cmim each
+   * - MS0, MS1
+     - sg13_hv_pmos
+     - 12 by 0.45 um in 2 fingers, 24 by 0.45 um in 4 fingers
+     - Trim switches from L0 and L1 to X
+     - one n-well of their own with an ntap ring at W
+   * - RG0_1 to RG0_8, RG1_1 to RG1_8, RW_1 to RW_8
+     - rppd
+     - 0.5 by 12.5 um each, eight in series
+     - Gate feeds from TRIM0 and TRIM1, n-well feed from VCC
+     - rppd_array of three resistors
    * - QA, QAD, QB, RR
      - npn13G2, rppd
      - Nx 1, 0.5 by 23 um
@@ -390,9 +455,10 @@ devices share rows two and three, so that X, GN, OUT, B3 and C3 stay short.
      - Parts, left to right
    * - 1
      - Bias PMOS in one n-well and ntap ring: MPD, MPA, MPB, MPC, MPXR, MPXD,
-       MPS
+       MPS, then the bias resistors of the trim switches
    * - 2
-     - RD, RC2, Q2C, MPX in its own n-well, CF, RC3, Q3C, Q5, RC5
+     - RD, RC2, Q2C, MPX in its own n-well, the trim switches in theirs, CF,
+       CL0, CL1, the leg resistors, RC3, Q3C, Q5, RC5
    * - 3
      - RE, Q2, Q1, Q4, Q4S, RF, the row of Q3
    * - 4
@@ -579,7 +645,7 @@ mirror ratio against the supply and the mismatch of the turn-round.
 
 The step bench drives a 20 uA photocurrent step with a 5 ps edge into IN.
 The table below gives its figures on the extracted netlist from
-``signoff sim signoff/tia.toml step --samples 0`` at commit 18aef2e. The
+``signoff sim signoff/tia.toml step --samples 0`` at commit 6a89bec. The
 output falls for a rising input current. The settling time is taken within
 2 % of the step.
 
@@ -593,29 +659,29 @@ output falls for a rising input current. The settling time is taken within
      - Settling, ps
    * - tt
      - -9.42
-     - 1.1
-     - 17.3
-     - 65.9
+     - 6.7
+     - 17.7
+     - 97.1
    * - slow_hot
      - -9.99
-     - 2.9
-     - 23.5
-     - 87.9
+     - 8.3
+     - 24.1
+     - 130.9
    * - slow_cold
      - -9.78
-     - 0.8
-     - 20.7
-     - 70.9
+     - 2.4
+     - 21.9
+     - 111.3
    * - fast_cold
      - -8.81
-     - 1.7
-     - 12.6
-     - 63.3
+     - 2.4
+     - 12.8
+     - 67.9
    * - fast_hot
      - -8.68
-     - 1.2
-     - 15.7
-     - 59.6
+     - 8.2
+     - 15.8
+     - 85.4
 
 9. Self-heating and group delay
 ===============================
@@ -654,11 +720,14 @@ larger CD cost.
 ================
 
 10.1 The benches are xschem testbenches, ``xschem/tia_ac_tb.sch``,
-``tia_op_tb.sch`` and ``tia_step_tb.sch``. Each includes an ngspice control
-script from ``benches/`` that writes ASCII raw files, and a measurement
-script reads them and prints the figures. The ac and op benches run in
-``signoff run`` on the extracted netlist, the step bench in
-``signoff sim``.
+``tia_op_tb.sch``, ``tia_step_tb.sch``, ``tia_codes_tb.sch`` and
+``tia_trim_tb.sch``. Each includes an ngspice control script from
+``benches/`` that writes ASCII raw files, and a measurement script reads
+them and prints the figures. The ac, op and step benches hold both trim
+pins at VCC. The codes bench is the ac deck with the code as the parameter
+trim, and the trim bench steps through the four codes with alterparam in
+one run. The ac, op, codes and trim benches run in ``signoff run`` on the
+extracted netlist, the step bench in ``signoff sim``.
 
 10.2 Each kind of figure is compared once with a second calculation in
 pytest, on ngspice runs of the same control script. The table below lists
@@ -687,6 +756,9 @@ them.
      - Rf's own resistance on the schematic (section 6.3), and a renumbered
        Rf at +10 and -10 uA
      - ``tests/test_tia_op.py``
+   * - span_db, step_min_db, step_max_db
+     - the same figures by hand from four printed transimpedances
+     - ``tests/test_tia_trim.py``
    * - rise_ps, overshoot_pct, settle_ps
      - 2.197 RC, zero and the analytic settling of a single pole
      - ``tests/test_tia_op.py``
@@ -697,7 +769,7 @@ orders, and missing or garbled files, which must fail. The router and the
 parts are tested in ``tests/test_route.py`` and ``tests/test_parts.py``.
 
 10.4 ``make check`` runs the own guard check on the layout, which finds 27
-npn13G2 in closed rings tied to VSS. The three planted faults below are
+npn13G2 in closed rings tied to VSS. The four planted faults below are
 patches in ``tests/faults/`` that ``signoff run`` applies to a copy of the
 project, and each was caught in the run of section 1. The zt figure of
 rf_halved is from that run's fault log.
@@ -717,11 +789,14 @@ rf_halved is from that run's fault log.
    * - no_guard_ring
      - Q1's ptap ring left out of the layout
      - the own guard check, which finds the ring with no contacts
+   * - trim_leg_open
+     - the switch MS1 left out of the schematic and the layout
+     - spec:trim_span, 0.65 dB at fast_hot
 
 11. Known limits
 ================
 
-11.1 The schematic alone misses bw at slow_hot (13.68 GHz, section 1.3).
+11.1 The schematic alone misses bw at slow_hot (14.53 GHz, section 1.3).
 The core's compensation counts on its wiring capacitance, and Cf was chosen
 for the range from no wiring to the layout estimate of section 12. A
 layout whose wiring is much lighter than today's would need Cf drawn
@@ -776,18 +851,24 @@ spare, and the layout and the trim both cost speed. The margin study
 ``doc/tia_margin.md`` (``make margin-study``) adds a layout estimate to a
 copy of the schematic netlist as capacitors to ground and runs the ac bench
 at five corners, as drawn and at four switch-free codes over 2.1 dB that
-hold Rf times Cf. The estimate is the extracted wiring capacitance of the
-first core's layout (section 5.7) with 30 % added, the net that was OUT
-there going on GN, and the plan's 15 fF on the new pin OUT. The document
-names the commit it was made at. With the layout
-estimate the core signed off in section 1 meets every limit at every
-corner and code. Against the aim of issue 15 it misses bw as drawn
-(16.11 GHz at slow_cold, 0.39 GHz short) and power at every code
-(9.65 mW at fast_hot, 0.15 mW over), and meets gd (7.72 ps at worst, code
-0 at slow_hot), peaking (0.012 dB), noise (20.51 pA/rtHz) and zt at the
-lowest code (50.51 dBOhm).
+hold Rf times Cf with both legs off, then the codes bench with the real
+legs at the four codes. The estimate is the extracted wiring capacitance
+of the first core's layout (section 5.7) with 30 % added, the net that was
+OUT there going on GN, and the plan's 15 fF on the new pin OUT. It adds
+nothing on the nets of the legs. The document names the commit it was
+made at.
 
-12.2 The table below gives each structural attempt of issue 15 with its
+12.2 With the estimate and the real legs the core meets every row of the
+specification at every corner and code but gd_codes, which it misses by
+0.33 ps at slow_hot (10.33 ps at code 3, 10.02 to 10.33 ps at codes 1 to
+3). The extracted layout, whose wiring differs from the estimate, meets gd
+with 0.74 ps to spare (section 1). Against the aim of issue 15 the core
+meets zt at the lowest code (50.80 dBOhm), noise (20.60 pA/rtHz) and
+peaking (0.374 dB) and misses bw (15.73 GHz at slow_cold), gd and power
+(9.65 mW at fast_hot). Before the legs, with Cf of 3.6 um, the same study
+gave 16.11 GHz and 7.72 ps.
+
+12.3 The table below gives each structural attempt of issue 15 with its
 worst figures over the five corners and the drawn code and code 0, with the
 layout estimate on the schematic. Every attempt was run by a scratch
 harness that writes the ac bench's deck for each corner and reads the runs
@@ -869,24 +950,30 @@ with ``benches/tia_ac.py``. The runs were not kept.
      - 0.01
      - 8.01
      - 9.63
-   * - The retuned core with RE 4.55 um (the core signed off in
-       section 1, ``doc/tia_margin.md``)
+   * - The retuned core with RE 4.55 um (signed off at 18aef2e, margin
+       study at aceecb1)
      - 16.11
      - 0.01
      - 7.72
      - 9.65
+   * - The same with the trim legs and Cf 3.05 um (section 1,
+       ``doc/tia_margin.md``, real legs)
+     - 15.73
+     - 0.37
+     - 10.33
+     - 9.65
 
-12.3 The aim of issue 15 with the layout estimate is bw 16.5 GHz or more,
+12.4 The aim of issue 15 with the layout estimate is bw 16.5 GHz or more,
 peaking 1.2 dB or less, gd 8 ps or less, zt 50.3 dBOhm or more at the
 lowest code, noise 22 pA/rtHz or less and power 9.5 mW or less at fast_hot.
 Two attempts of the table above came within 0.2 GHz of the bw aim and
 0.2 mW of the power aim at once, and none met both. Power falls only with
 the currents of Q1, Q2, Q3 and Q5, and every one of those cuts cost
 bandwidth or group delay in the runs of this section. The aim stays unmet
-by the figures of section 12.1, and every limit is met with the estimate
-and on the extracted layout.
+by the figures of section 12.2. Every limit is met on the extracted
+layout, and with the estimate every limit but gd_codes.
 
-12.4 The retuned rows trade robustness for the aim. Without any wiring
+12.5 The retuned rows trade robustness for the aim. Without any wiring
 capacitance the core of section 1 gives 13.68 GHz at slow_hot (section
 1.3) and, in a scratch run, the version with MPX of 12 fingers 12.94 GHz,
 against 14.73 GHz for the core signed off at 6054116. With 60 % of the
@@ -900,11 +987,10 @@ to move together.
 13.1 The photodiode of the specification's test condition is drawn from IN
 to ground. Its cathode is at IN and its DC current leaves IN. The study
 ``doc/tia_photo.md`` (``make photo-study``) steps an average DC
-photocurrent in both polarities at the five corners on the schematic and
-gives, for each corner, the largest current of its list up to which every
-ac row holds, with gd and Vce at every step. The figures
-below are those of that study on the extracted layout, with a list of 0,
-10, 20, 50, 100, 150, 200, 300, 400 and 500 uA.
+photocurrent of 0, 10, 20, 50, 100, 150, 200, 300, 400 and 500 uA in both
+polarities at the five corners on the extracted layout at code 3, and
+gives for each corner the largest current of its list up to which every ac
+row holds, with gd and Vce at every step.
 
 13.2 The table below gives the held current, the largest current of the
 list up to which every row holds, and the row that fails first above it.
@@ -918,34 +1004,177 @@ list up to which every row holds, and the row that fails first above it.
      - Into IN, uA
      - First miss into IN
    * - tt
-     - 300
-     - bw at 400 uA
+     - 200
+     - bw at 300 uA
      - 300
      - vce at 400 uA
    * - slow_hot
-     - 100
-     - bw at 150 uA
-     - 150
-     - bw at 200 uA
-   * - slow_cold
      - 20
      - bw at 50 uA
-     - 400
-     - bw at 500 uA
+     - 200
+     - bw at 300 uA
+   * - slow_cold
+     - 0
+     - bw at 10 uA, 14.96 GHz
+     - 500 or more
+     - none
    * - fast_cold
      - 400
-     - zt and bw at 500 uA
-     - 300
-     - gd and vce at 400 uA
+     - zt, bw and gd at 500 uA
+     - 200
+     - gd at 300 uA
    * - fast_hot
      - 500 or more
      - none
      - 100
      - vce at 150 uA
 
-13.3 With the specification's polarity every row holds up to 20 uA of
-average photocurrent at every corner. The limit is slow_cold, where the
-current out of IN comes from GN through Rf and starves Q3. With the
+13.3 With the specification's polarity the core holds no average
+photocurrent at slow_cold, where bw, 15.26 GHz with none, falls below
+15 GHz at 10 uA. The current out of IN comes from GN through Rf and starves
+Q3. At the other corners it holds 20 uA or more. With the
 opposite polarity the limit is 100 uA at fast_hot, where Q5's Vce passes
 1.6 V. The photodiode capacitance, the supply gain and the supply step
 of the operating range are the work of issue 19.
+
+14. Trim
+========
+
+14.1 Two legs across Rf lower the transimpedance by code. Each leg is an
+rppd from GN with its own cap_cmim beside it, so that each leg's resistance
+times capacitance matches Rf times Cf, and an sg13_hv_pmos switch from the
+leg's far end to X. TRIM0 switches the smaller leg and TRIM1 the larger.
+A switch conducts with its gate at 0 V, so a trim pin at 0 V puts its leg
+in. The table below gives the codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM1, TRIM0
+     - Legs in
+     - zt at tt, dBOhm
+   * - 0
+     - 0 V, 0 V
+     - both
+     - 51.46
+   * - 1
+     - 0 V, VCC
+     - the larger, leg 1
+     - 52.07
+   * - 2
+     - VCC, 0 V
+     - the smaller, leg 0
+     - 52.73
+   * - 3
+     - VCC, VCC
+     - none
+     - 53.43
+
+14.2 The gate of each switch is fed from its trim pin through an rppd of
+about 50 kOhm, and the shared n-well from VCC through another, as RF
+switches are biased. Above a few hundred MHz gate and well follow the
+channel, so that less of the switch's capacitance reaches AC ground, while
+at 10 MHz the on-resistance is that of a gate at 0 V.
+
+14.3 The switches sit at X and are 12 and 24 um wide, so that their
+on-resistance of some 0.5 to 1.1 kOhm is a small part of the legs. Their
+resistance rises with temperature and does not follow the rppd, so the
+span is least at the hot corners. The leg weights, 4 and 2 segments of
+5.2 um, set the steps in code order, and the three steps, which parallel
+legs cannot make equal, run from 0.58 to 0.76 dB. The trim rows of section
+1 give the span and the steps at every corner.
+
+14.4 The table below gives each recorded trim attempt with its worst
+figures over the five corners and four codes. The first two rows are the
+review's runs, recorded in the plan, section 4.5. The others were run on
+the schematic with the layout estimate by the scratch harness of section
+12, except the last two, which are sign-off runs of the extracted layout
+at the working tree. None of the scratch runs was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - bw, GHz
+     - gd, ps
+     - peaking, dB
+     - span, dB
+     - greatest step, dB
+   * - Review, the plan's faster core: switches of 6 and 12 um between leg
+       halves
+     - 14.74
+     - 16.0
+     - not recorded
+     - not recorded
+     - 0.88
+   * - Review: switches at the gain-node end, gate through 50 kOhm rhigh
+     - 13.54
+     - 16.49
+     - 1.52
+     - not recorded
+     - 0.89
+   * - Switches of 6 and 12 um at GN, no bias resistors
+     - 13.99
+     - 18.96
+     - 1.80
+     - 1.67 to 2.18
+     - 0.83
+   * - The same with gate and n-well through 100 um of 0.5 um rppd
+     - 14.53
+     - 13.57
+     - 0.75
+     - 1.67 to 2.18
+     - 0.83
+   * - The same at X
+     - 14.50
+     - 12.37
+     - 0.62
+     - 1.68 to 2.17
+     - 0.82
+   * - The same between leg halves
+     - 10.64
+     - 10.32
+     - 0.03
+     - 1.65 to 2.14
+     - 0.80
+   * - Switches of 20 and 40 um at X, biased
+     - 13.31
+     - 9.29
+     - 0.21
+     - 1.99 to 2.22
+     - 0.77
+   * - Switches of 12 and 24 um at X, biased, Cf 3.1 um, leg caps 1.5 times
+       (60 % of the estimate)
+     - 16.25
+     - 7.70
+     - 0.01
+     - 1.89 to 2.20
+     - 0.77
+   * - Extracted layout, legs beside CF, bias resistors in the last row,
+       Cf 3.1 um
+     - 13.64
+     - 9.50
+     - 0.01
+     - 1.84 to 2.13
+     - 0.76
+   * - Extracted layout, switches beside MPX, bias resistors in the first
+       row, Cf 3.05 um (section 1)
+     - 15.21
+     - 9.26
+     - 0.23
+     - 1.84 to 2.13
+     - 0.76
+
+14.5 The layout added 11 and 9 fF of wiring to X and GN when the legs were
+first placed beside CF, and about 20 fF to each bias net, whose capacitance
+to ground undoes the bootstrap. Placing the switches beside MPX, at the
+other end of X, and the bias resistors above them in the first row, brought
+X down from 26 to 20 fF and the bias nets to 5 to 13 fF. Cf was then set
+on the extracted netlist at 3.05 um, between 3.0 um, which left 0.12 ps to
+the gd row, and 3.1 um, which left 0.32 GHz to the bw row.
+
+14.6 The codes run in code order, and the steps are taken in code order,
+so a code out of order shows as a negative least step. The greatest step is
+taken in code order too, which equals the greatest step in transimpedance
+order whenever the codes are in order.

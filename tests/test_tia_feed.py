@@ -180,7 +180,7 @@ def test_feed_nets_shared_with_the_core():
     assert [words[0] for words in feed] == ["xmpx", "xmpxd", "xcpx", "xqxm_1", "xqxm_2", "xrxm_1", "xrxm_2",
                                             "xqxd_1", "xqxd_2", "xrxd", "xmpxr"]
     assert shared == ["x", "vcc", "vss", "pg"]
-    assert ports == ["in", "out", "vcc", "vss"]
+    assert ports == ["in", "out", "vcc", "vss", "trim0", "trim1"]
     _, shared, _ = tia_feed.split_feed(tia_feed.variant(CORE, 10.0), ["xrc1"])
     assert shared == ["vcc", "x", "vss"]
 
@@ -195,6 +195,25 @@ def test_feed_split_fails_on_a_missing_instance_or_port():
     with pytest.raises(StudyError, match="twice"):
         tia_feed.split_feed(after(CORE, "XQXM_2 PX XREF EXM VSS npn13G2 Nx=1", "XQXM_2 PX XREF EXM VSS npn13G2 Nx=1"),
                             NAMES)
+
+
+@pytest.mark.parametrize("ports", ["IN OUT VCC VSS", "IN OUT VCC VSS TRIM0", "IN OUT VCC VSS TRIM0 TRIM2",
+                                   "IN OUT VCC VSS TRIM0 TRIM1 TRIM2"])
+def test_feed_split_needs_the_ports_of_the_product(ports):
+    text = CORE.replace("rgc_tia IN OUT VCC VSS TRIM0 TRIM1", f"rgc_tia {ports}")
+    with pytest.raises(StudyError, match=f"has the ports {ports.lower()}, not in out vcc vss trim0 trim1"):
+        tia_feed.split_feed(text, NAMES)
+
+
+def test_operating_deck_ties_the_trim_pins_to_vcc():
+    feed, shared, ports = tia_feed.split_feed(CORE, NAMES)
+    lines = tia_feed.operating_deck("header.spice", "cells.spice", shared, ports).split("\n")
+    assert "xdut in out vcc 0 vcc vcc rgc_tia" in lines
+    holds = [line for line in lines if line.startswith("let hold_")]
+    assert holds == ["let hold_x = v(xdut.x)", "let hold_vcc = v(vcc)", "let hold_pg = v(xdut.pg)"]
+    swapped = CORE.replace("rgc_tia IN OUT VCC VSS TRIM0 TRIM1", "rgc_tia TRIM1 TRIM0 IN OUT VCC VSS")
+    feed, shared, ports = tia_feed.split_feed(swapped, NAMES)
+    assert "xdut vcc vcc in out vcc 0 rgc_tia" in tia_feed.operating_deck("h", "c", shared, ports).split("\n")
 
 
 def test_feed_deck_holds_the_shared_nets():

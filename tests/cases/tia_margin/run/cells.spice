@@ -1,6 +1,6 @@
 * The cells of bench ac
 * rgc_tia
-.subckt rgc_tia IN OUT VCC VSS
+.subckt rgc_tia IN OUT VCC VSS TRIM0 TRIM1
 XQ1 X B1 IN VSS npn13G2 nx=1
 XQ2 C2 IN VSS VSS npn13G2 nx=3
 XQ2C B1 VCAS C2 VSS npn13G2 nx=1
@@ -14,7 +14,7 @@ XQ3 C3 B3 VSS VSS npn13G2 nx=9
 XQ3C GN VCAS C3 VSS npn13G2 nx=2
 XRC3 VCC GN VSS rppd w=2e-6 l=5e-6 m=1 b=0
 XRF GN X VSS rppd w=2e-6 l=4e-6 m=1 b=0
-XCF GN X cap_cmim w=3.6e-6 l=3.6e-6 m=1
+XCF GN X cap_cmim w=3.05e-6 l=3.05e-6 m=1
 XQ5 C5 GN OUT VSS npn13G2 nx=2
 XRC5 VCC C5 VSS rppd w=2e-6 l=8e-6 m=1 b=0
 XCB5 C5 VSS cap_cmim w=22e-6 l=22e-6 m=1
@@ -47,6 +47,40 @@ XQXD_2 XREF XREF EXD VSS npn13G2 nx=1
 XRXD_1 EXD EXD_1 VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
 XRXD_2 EXD_1 VSS VSS rppd w=1e-6 l=3.3e-6 m=1 b=0
 XMPXR XREF PG VCC VCC sg13_hv_pmos w=40e-6 l=1e-6 ng=4 m=1
+XCL0 GN L0 cap_cmim w=1.8e-6 l=1.8e-6 m=1
+XCL1 GN L1 cap_cmim w=2.55e-6 l=2.55e-6 m=1
+XMS0 L0 G0 X W sg13_hv_pmos w=12e-6 l=0.45e-6 ng=2 m=1
+XMS1 L1 G1 X W sg13_hv_pmos w=24e-6 l=0.45e-6 ng=4 m=1
+XRL0_1 GN L0_1 VSS rppd w=1e-6 l=5.2e-6 m=1 b=0
+XRL0_2 L0_1 L0_2 VSS rppd w=1e-6 l=5.2e-6 m=1 b=0
+XRL0_3 L0_2 L0_3 VSS rppd w=1e-6 l=5.2e-6 m=1 b=0
+XRL0_4 L0_3 L0 VSS rppd w=1e-6 l=5.2e-6 m=1 b=0
+XRL1_1 GN L1_1 VSS rppd w=1e-6 l=5.2e-6 m=1 b=0
+XRL1_2 L1_1 L1 VSS rppd w=1e-6 l=5.2e-6 m=1 b=0
+XRG0_1 TRIM0 G0_1 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_2 G0_1 G0_2 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_3 G0_2 G0_3 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_4 G0_3 G0_4 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_5 G0_4 G0_5 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_6 G0_5 G0_6 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_7 G0_6 G0_7 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG0_8 G0_7 G0 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_1 TRIM1 G1_1 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_2 G1_1 G1_2 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_3 G1_2 G1_3 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_4 G1_3 G1_4 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_5 G1_4 G1_5 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_6 G1_5 G1_6 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_7 G1_6 G1_7 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRG1_8 G1_7 G1 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_1 VCC W_1 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_2 W_1 W_2 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_3 W_2 W_3 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_4 W_3 W_4 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_5 W_4 W_5 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_6 W_5 W_6 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_7 W_6 W_7 VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
+XRW_8 W_7 W VSS rppd w=0.5e-6 l=12.5e-6 m=1 b=0
 CEST_IN IN VSS 7.28f
 CEST_X X VSS 18.33f
 CEST_B1 B1 VSS 9.23f

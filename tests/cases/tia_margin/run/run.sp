@@ -10,7 +10,7 @@
 .temp 27
 .param vdd=2.5
 .include cells.spice
-XDUT IN OUT VCC 0 rgc_tia
+XDUT IN OUT VCC 0 VCC VCC rgc_tia
 VCC VCC 0 {vdd}
 IIN 0 IN dc 0 ac 1
 CPD IN 0 150f m=1
