@@ -38,25 +38,25 @@ netlists:
 	bash benches/netlist.sh $(CELLS) $(BLOCKS) $(SCHEMATICS) $(BENCHES)
 
 sweep: netlists
-	$(PYTHON) benches/pair_sweep.py --out doc/pair_sweep.md
-	$(PYTHON) benches/prims_sweep.py --out doc/prims_sweep.md
+	$(PYTHON) studies/pair_sweep.py --out doc/pair_sweep.md
+	$(PYTHON) studies/prims_sweep.py --out doc/prims_sweep.md
 
 dc-table: netlists
 	$(SIGNOFF) sim signoff/tia.toml op --schematic --samples 0
-	$(PYTHON) benches/tia_table.py --out doc/tia_dc.rst
+	$(PYTHON) studies/tia_table.py --out doc/tia_dc.rst
 
 feed-study: netlists
-	$(PYTHON) benches/tia_feed.py --out doc/tia_feed.md
+	$(PYTHON) studies/tia_feed.py --out doc/tia_feed.md
 
 margin-study: netlists
-	$(PYTHON) benches/tia_margin.py --out doc/tia_margin.md
+	$(PYTHON) studies/tia_margin.py --out doc/tia_margin.md
 
 photo-study: netlists blocks-gds
-	$(PYTHON) benches/tia_photo.py --out doc/tia_photo.md
+	$(PYTHON) studies/tia_photo.py --out doc/tia_photo.md
 
 fuse-plots: netlists
 	$(SIGNOFF) sim signoff/fuse.toml read --schematic --samples 0 --corner tt --at pattern=1 --at tramp=1u,1m --at rblown=2k
-	$(PYTHON) benches/fuse_plot.py --runs $(BUILD)/signoff/fuse.sim.read/spec/read --out doc/images
+	$(PYTHON) studies/fuse_plot.py --runs $(BUILD)/signoff/fuse.sim.read/spec/read --out doc/images
 
 pictures: gds
 	for cell in $(CELLS) $(BLOCKS); do $(PYTHON) -m indgrid picture $(BUILD)/gds/$$cell.gds doc/images/$$cell.png || exit 1; done
@@ -66,13 +66,14 @@ pictures: gds
 # ----------------------------------------------------------------------------
 
 # Each check runs on the cells that hold what it judges. A ring or a fuse
-# link has no matched devices, and a MIM bank's dummy ring is tested in pytest.
+# link has no matched devices.
 # The test cells and the blocks are checked apart, so that a fault planted in
 # a primitive is judged on its test cells even where a block refuses it.
 check: check-cells check-blocks
 
 check-blocks: blocks-gds
 	for cell in $(BLOCKS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
+	$(PYTHON) -m indgrid.checks devices $(BLOCKS:%=$(BUILD)/gds/%.gds)
 
 check-cells: cells-gds
 	for cell in $(PAIRS) $(RINGS); do $(PYTHON) -m indgrid.checks guard $(BUILD)/gds/$$cell.gds || exit 1; done
@@ -81,6 +82,8 @@ check-cells: cells-gds
 	$(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/rarray_q4.gds --device rppd --match R1A,R2A,R3A,R4A
 	for cell in mim_u4u4 mim_u2u6; do $(PYTHON) -m indgrid.checks centroid $(BUILD)/gds/$$cell.gds --device cmim --match T1,T2 || exit 1; done
 	for cell in $(RARRAYS); do $(PYTHON) -m indgrid.checks dummies $(BUILD)/gds/$$cell.gds --ground VSS || exit 1; done
+	for cell in $(MIMS); do $(PYTHON) -m indgrid.checks dummies $(BUILD)/gds/$$cell.gds --device cmim --ground BOT || exit 1; done
+	$(PYTHON) -m indgrid.checks devices $(patsubst %,$(BUILD)/gds/%.gds,$(PAIRS) $(RINGS) $(RARRAYS) $(MIMS))
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

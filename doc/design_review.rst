@@ -28,7 +28,7 @@ runs of its read bench at the five corners and over mismatch. Rows 47 to
 rows 60 to 62 were found while the faster core was designed in issue 15,
 by scratch runs with the layout estimate and sign-off runs of the
 extracted layout. Rows 63 to 65 were found while the trim was built in
-issue 16. Each row gives the
+issue 16, and rows 66 to 69 come from the third review (issue 17). Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -799,3 +799,40 @@ The table below gives one row for each finding.
        whose ends lie together, and the parts were placed again.
      - ``make blocks-gds`` in CI.
      - Open in the router. A part moved by a grid step can meet it again.
+   * - 66
+     - Third review. .ci/run checked the machine tools but installed none,
+       so CI on an image without one of them failed at once.
+     - medium
+     - .ci/run installs a missing xschem, ngspice, magic, netgen or
+       klayout from Debian's packages, and fails only if apt-get fails.
+     - A run of the install step with those tools hidden and a stand-in
+       apt-get (scratch run, not kept).
+     - Fixed.
+   * - 67
+     - Third review. In a random draw of 84 layout mutations on the 14
+       test cells, eleven that changed a dummy unit of a MIM bank or its
+       tie passed every check.
+     - medium
+     - The own dummies check judges mim_bank cells too: an identical
+       neighbour at the bank pitch on each side of every matched unit,
+       identical dummies, dummies tied to BOT.
+     - ``tests/test_dummies.py``, ``make check``, fault mim_dummy_tie.
+     - Exists. Corner dummies, partial ties and layers the check does not
+       compare are still missed (section 9 of ``doc/prims.rst``).
+   * - 68
+     - Third review. A mutant that narrowed the Activ of one npn13G2 unit
+       by 35 nm passed LVS, whose extracted device carries only Nx.
+     - medium
+     - The own devices check compares each npn13G2, rppd and cap_cmim
+       with the kit's PCell at its parameters.
+     - ``tests/test_devices.py``, ``make check``, fault npn_activ_narrow,
+       and ``part:tool:device_shapes`` in ``signoff/pending``.
+     - Exists. Shapes beyond the footprint, layers the PCell does not draw
+       and wire-wide growth on metal are still missed.
+   * - 69
+     - Third review. benches/ held the studies beside the scripts that
+       signoff runs.
+     - low
+     - The studies moved to studies/.
+     - The make targets of the studies.
+     - Fixed.

@@ -314,7 +314,7 @@ blown with 2 kOhm, bit 1 intact), with VCC, TRIM0, TRIM1 and fire. The
 left panel shows the whole run and the right one the read. They are drawn
 by ``make fuse-plots``, which runs ``signoff sim signoff/fuse.toml read
 --schematic --samples 0 --corner tt --at pattern=1 --at tramp=1u,1m --at
-rblown=2k`` and ``benches/fuse_plot.py`` on its raw files. The pictures
+rblown=2k`` and ``studies/fuse_plot.py`` on its raw files. The pictures
 here were made at commit 8383e99.
 
 .. image:: images/fuse_read_1u.png

@@ -51,7 +51,7 @@ all three.
      - printed
 
 DRC, LVS and extraction passed on all fourteen test cells in the same run,
-and the seven planted faults of section 9 were each caught. The run ended
+and the nine planted faults of section 9 were each caught. The run ended
 SIGNOFF PASS.
 
 2. Test cells
@@ -680,10 +680,23 @@ rarray cells (R1A to R4A) and the two banks of two sections (T1, T2).
 body, heads, contacts, SalBlock, pSD and EXTBlock at the array pitch on
 either side, so SalBlocks that run into one fail it too. It runs on the three
 rarray cells. An rppd body is a PolyRes shape within pSD and SalBlock and
-outside nSD, as in the kit's LVS deck. ``make check`` runs all three checks
-and stops at the first failure. A ring or a fuse link holds no matched
-devices, and a bank's dummy ring is checked in tests/test_mim_bank.py, so
-these cells are not given to centroid or dummies.
+outside nSD, as in the kit's LVS deck. With ``--device cmim`` it fails a
+matched cap_cmim unit of a mim_bank that lacks an identical unit or dummy
+at the bank pitch on each side and above and below, a dummy that differs
+from the matched units, and a dummy whose plates are not tied to BOT. It
+runs on the three rarray cells and the three mim cells. A ring or a fuse
+link holds no matched devices, so these cells are not given to centroid or
+dummies.
+
+``devices`` finds each npn13G2, rppd and cap_cmim of a layout by its
+layers, draws the kit's PCell at the parameters it reads off (Nx, w and l),
+and fails any difference on the layers that the PCell draws, within its
+footprint, at the database unit. On the metal and via layers, where wires
+land on the devices, the PCell's shapes must be there and added shapes
+wider than 0.1 um are taken as wires. It runs on every test cell that
+holds such devices and on rgc_tia, and covers what LVS does not, which
+compares only Nx, w and l. ``make check`` runs all four checks and stops at
+the first failure.
 
 The table below lists the tests of the new primitives.
 
@@ -709,6 +722,10 @@ The table below lists the tests of the new primitives.
    * - tests/test_centroid.py, tests/test_dummies.py
      - cases just past each limit, the worst pair named in both orders,
        missing and garbled GDS, missing labels, and the test cells
+   * - tests/test_devices.py
+     - shapes one grid step and 35 nm off on each kind, the largest
+       difference first in both orders, devices in every orientation,
+       missing and garbled GDS, a cell with no device
 
 The faults below are planted from tests/faults/ by signoff, and each was
 caught in the run of section 1.
@@ -745,6 +762,14 @@ caught in the run of section 1.
      - one upper-half unit of T1 and one of T2 trade sections in every
        bank of two sections, DRC and LVS still clean
      - own centroid check, in ``make check``
+   * - mim_dummy_tie
+     - the dummy over the first matched column of mim_u4 drawn without its
+       tie
+     - own dummies check, in ``make check``
+   * - npn_activ_narrow
+     - the Activ of the first unit of pair_n1_u2 35 nm narrower, LVS still
+       clean
+     - own devices check, in ``make check``
 
 A four-unit pair carries the last fault in both halves, because both rows
 share the ABBA row cell. The quads are the cells that show it.

@@ -623,7 +623,7 @@ layout then runs from -17.0 to 12.5 uA (section 1).
 
 7.1 The plan compares two feeds of X at five corners, an sg13_hv_pmos
 mirrored from the reference and an rppd resistor from VCC. The study
-``benches/tia_feed.py`` (``make feed-study``) swaps the product's feed for a
+``studies/tia_feed.py`` (``make feed-study``) swaps the product's feed for a
 resistor sized for zero Rf current at tt and runs both through the ac and
 op benches. Its table is ``doc/tia_feed.md``, which names the commit it
 was made at. The resistor feed RC1 of 2 by 10.59 um puts 1.3 fF on X against

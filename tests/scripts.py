@@ -10,8 +10,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def load(name):
-    """A script of benches/ as a module, without running its main."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", REPO / "benches" / f"{name}.py")
+    """A script of benches/ or studies/ as a module, without running its main."""
+    found = [folder / f"{name}.py" for folder in (REPO / "benches", REPO / "studies") if (folder / f"{name}.py").is_file()]
+    if len(found) != 1:
+        raise FileNotFoundError(f"{name}.py is in {len(found)} of benches/ and studies/, not in one")
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", found[0])
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -323,7 +323,7 @@ def test_configuration_copies_the_product_benches():
     assert written["include"] == SOURCE["include"]
     assert written["library"]["schematic"] == "build/tia_feed/rc1/{cell}.spice"
     assert [bench["name"] for bench in written["bench"]] == ["ac", "op", "xcap"]
-    assert written["bench"][2]["command"] == "python3 benches/tia_feed.py --xcap xrc1"
+    assert written["bench"][2]["command"] == "python3 studies/tia_feed.py --xcap xrc1"
     assert written["spec"] == [row for row in SOURCE["spec"] if row["name"] == "rf_current"]
     assert written["spice"] == {"init": ["set num_threads=1"]}
 

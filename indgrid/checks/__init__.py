@@ -12,6 +12,7 @@ CHECKS = {
     "guard":    "indgrid.checks.guard",
     "centroid": "indgrid.checks.centroid",
     "dummies":  "indgrid.checks.dummies",
+    "devices":  "indgrid.checks.devices",
 }
 
 
