@@ -5,7 +5,7 @@ indgrid primitives
 ================
 
 The table below gives the rows of signoff/prims.limits.toml as measured by
-``signoff run signoff/prims.toml`` at commit 6639630, at the corners tt,
+``signoff run signoff/prims.toml`` at commit d67552a, at the corners tt,
 slow_hot and fast_cold and over 30 mismatch samples at tt. The worst value
 is the greatest over the cells and corners. The extracted wiring
 capacitance does not change with the corner, so pair_cap reads the same at
