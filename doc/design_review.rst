@@ -28,7 +28,8 @@ runs of its read bench at the five corners and over mismatch. Rows 47 to
 rows 60 to 62 were found while the faster core was designed in issue 15,
 by scratch runs with the layout estimate and sign-off runs of the
 extracted layout. Rows 63 to 65 were found while the trim was built in
-issue 16, and rows 66 to 69 come from the third review (issue 17). Each row gives the
+issue 16, rows 66 to 69 come from the third review (issue 17), and row 70 from
+the own wire resistance of issue 18. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -578,9 +579,9 @@ The table below gives one row for each finding.
      - Magic extracts no wiring resistance in the nets to an npn13G2, so
        the VSS routes of Q2 and Q3 are not seen as emitter resistance.
      - medium
-     - The own extraction for the TIA (issue 18).
+     - The own extraction for the TIA, ``make wire-res`` (row 70).
      - ``part:tool:npn_wire_res`` in ``signoff/pending``.
-     - Open.
+     - Open. Measured, not mended.
    * - 42
      - A sense latch that regenerates on the sense nodes themselves read
        wrong with 150 mV at its inputs. The link side sits behind about
@@ -836,3 +837,13 @@ The table below gives one row for each finding.
      - The studies moved to studies/.
      - The make targets of the studies.
      - Fixed.
+   * - 70
+     - With the project's own wire resistance at every npn13G2 terminal the
+       core misses bw (9.87 GHz), gd (19.90 ps), bw_codes, noise_codes and
+       gd_codes. The router's single vias of 9 Ohm a cut give Q3 36 Ohm of
+       emitter resistance to VSS.
+     - high: the core would not meet the specification in silicon
+     - None yet. Via arrays and wide straps on the emitter returns.
+     - ``make wire-res`` (``doc/tia_wire_res.md``), and
+       ``part:tool:npn_wire_res`` in ``signoff/pending``.
+     - Open. Listed with its figures.

@@ -161,7 +161,9 @@ mismatch rows the table gives the worst sample against the limit.
      - met
 
 1.2 The ac, op and step benches run at the default code 3, both trim
-pins at VCC. The stretch rows gm_boost, gm_boost_bw and packaged_bw have no
+pins at VCC. The extracted netlist holds no wire resistance in the nets
+that end on an npn13G2. With the project's own figure for it the core
+misses bw, gd and three codes rows by wide margins (section 15). The stretch rows gm_boost, gm_boost_bw and packaged_bw have no
 bench yet. DRC, LVS and extraction passed in the same run, and the four
 planted faults of section 10 were each caught. The run ended SIGNOFF PASS.
 
@@ -811,10 +813,11 @@ some 0.4 um wires too. Sign-off does not judge current density. Wide nets
 with via arrays cost capacitance, and the core of issue 15 has kept the
 router's single wires, so this remains open.
 
-11.3 Magic extracts no wiring resistance in the nets to an npn13G2. The
-core's VSS routes carry the emitter currents of Q2 and Q3 and are not seen
-as emitter resistance. The own extraction for the TIA is not run yet
-(``part:tool:npn_wire_res`` in ``signoff/pending``).
+11.3 Magic extracts no wiring resistance in the nets to an npn13G2, so
+the sign-off of section 1 sees none there. The own extraction of section 15
+adds it and breaks bw, gd, bw_codes, noise_codes and gd_codes by wide
+margins. That is the largest open fault of the core, and it is listed in
+``part:tool:npn_wire_res`` of ``signoff/pending``.
 
 11.4 Only the mirror of QXD and QXM is a common-centroid pair. The PMOS
 mirror is drawn side by side in one n-well, and the mirror of QNB and Q4S
@@ -1178,3 +1181,107 @@ the gd row, and 3.1 um, which left 0.32 GHz to the bw row.
 so a code out of order shows as a negative least step. The greatest step is
 taken in code order too, which equals the greatest step in transimpedance
 order whenever the codes are in order.
+
+15. Wire resistance
+===================
+
+15.1 Magic leaves out the wire resistance of every net that ends on an
+npn13G2. ``indgrid.wire_res`` measures it from the GDS for every such
+terminal of ``rgc_tia``, as a network from the net's other connections to
+each terminal with the kit's sheet and via resistances, and writes it as
+resistors into a copy of the extracted netlist. ``make wire-res``
+(``studies/tia_wire_res.py``) runs the ac, codes and trim benches on that
+copy and on the unchanged extracted netlist at five corners and writes
+``doc/tia_wire_res.md``, which names its commit. The table below gives the
+worst figure of each row on both netlists from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Sign-off netlist
+     - With wire resistance
+   * - zt
+     - 50 dBOhm or more
+     - 52.73 (fast_hot)
+     - 52.63 (fast_hot)
+   * - bw
+     - 15 GHz or more
+     - 15.26 (slow_cold)
+     - 9.87 (slow_hot), missed
+   * - noise
+     - 25 pA/rtHz or less
+     - 19.23 (slow_hot)
+     - 24.94 (slow_hot)
+   * - peaking
+     - 1.5 dB or less
+     - 0.039 (slow_hot)
+     - 0.622 (fast_hot)
+   * - gd
+     - 10 ps or less
+     - 8.84 (slow_hot)
+     - 19.90 (slow_cold), missed
+   * - power
+     - 10 mW or less
+     - 9.65 (fast_hot)
+     - 9.50 (fast_hot)
+   * - vce
+     - 1.6 V or less
+     - 1.532 (fast_hot)
+     - 1.498 (fast_hot)
+   * - zt_codes
+     - 50 dBOhm or more
+     - 50.80 (fast_cold, code 0)
+     - 50.71 (fast_cold, code 0)
+   * - bw_codes
+     - 15 GHz or more
+     - 15.21 (slow_cold, code 2)
+     - 9.83 (slow_hot, code 2), missed
+   * - noise_codes
+     - 25 pA/rtHz or less
+     - 20.31 (slow_hot, code 0)
+     - 26.51 (slow_hot, code 0), missed
+   * - peaking_codes
+     - 1.5 dB or less
+     - 0.230 (fast_hot, code 0)
+     - 0.622 (fast_hot, code 3)
+   * - gd_codes
+     - 10 ps or less
+     - 9.26 (fast_hot, code 0)
+     - 22.94 (slow_cold, code 0), missed
+   * - trim_span
+     - 1.8 dB or more
+     - 1.836 (fast_hot)
+     - 1.855 (fast_hot)
+   * - trim_step_min
+     - 0.3 dB or more
+     - 0.575 (fast_hot)
+     - 0.580 (fast_hot)
+   * - trim_step_max
+     - 0.8 dB or less
+     - 0.758 (slow_cold)
+     - 0.747 (slow_cold)
+
+15.2 The 48 terminal resistances run from 9 to 71 Ohm at the kit's
+nominal rules and up to 134 Ohm at its high rules. Most of each figure is
+the router's single vias, 9 Ohm a cut. The greatest are the base of Q3C on
+VCAS (71 Ohm), the emitters of the turn-round QXD and of the sink Q4S (64
+Ohm each) and the emitter of Q3 to VSS (36 Ohm). In scratch runs of the
+study's netlist at slow_hot, not kept, the four emitter resistances to VSS
+alone took bw to 9.67 GHz, and all the others without those to 14.09 GHz
+with 3.27 dB of peaking. The emitter of Q3 carries more than 1 mA, so
+36 Ohm there is emitter degeneration that the design never had.
+
+15.3 The layout is not mended yet. The remedy is the one of section 11.2:
+via arrays and wide straps, above all on the emitter returns of Q3, Q4S
+and the turn-round, which the router does not draw. Until then the rows
+of the table are listed with their figures in ``part:tool:npn_wire_res``
+of ``signoff/pending``, and the sign-off of section 1 stands on a netlist
+that leaves this resistance out.
+
+15.4 ``tests/test_wire_res.py`` compares the net ENB with a hand
+calculation of its five single vias and 3.21 Ohm of wire (48.21 against
+48.22 Ohm). The figure of a merged device is that of its units joined, as
+its netlist line sees them. The MOS, rppd and cap_cmim terminals of each
+net are joined at no resistance, so those devices still see none.
