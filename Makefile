@@ -18,7 +18,7 @@ BENCHES  := tia_ac_tb tia_op_tb tia_step_tb tia_codes_tb tia_trim_tb fuse_read_t
 CONFIGS  := $(wildcard signoff/prims.toml signoff/tia.toml signoff/fuse.toml)
 PICTURES := $(CELLS:%=doc/images/%.png) $(BLOCKS:%=doc/images/%.png)
 
-.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study margin-study photo-study wire-res fuse-plots clean
+.PHONY: all gds cells-gds blocks-gds netlists check check-cells check-blocks test signoff pictures sweep dc-table feed-study margin-study photo-study wire-res crossings range-study fuse-plots clean
 
 all: gds netlists
 
@@ -57,6 +57,12 @@ photo-study: netlists blocks-gds
 wire-res: netlists blocks-gds
 	$(SIGNOFF) run signoff/tia.toml --only pex --out $(BUILD)/tia_wire_res/pex
 	$(PYTHON) studies/tia_wire_res.py --netlist $(BUILD)/tia_wire_res/pex/netlists/rgc_tia.spice --out doc/tia_wire_res.md
+
+crossings: netlists blocks-gds
+	$(PYTHON) studies/tia_crossings.py --out doc/tia_crossings.md
+
+range-study: netlists blocks-gds
+	$(PYTHON) studies/tia_range.py --out doc/tia_range.md
 
 fuse-plots: netlists
 	$(SIGNOFF) sim signoff/fuse.toml read --schematic --samples 0 --corner tt --at pattern=1 --at tramp=1u,1m --at rblown=2k

@@ -28,8 +28,9 @@ runs of its read bench at the five corners and over mismatch. Rows 47 to
 rows 60 to 62 were found while the faster core was designed in issue 15,
 by scratch runs with the layout estimate and sign-off runs of the
 extracted layout. Rows 63 to 65 were found while the trim was built in
-issue 16, rows 66 to 69 come from the third review (issue 17), and row 70 from
-the own wire resistance of issue 18. Each row gives the
+issue 16, rows 66 to 69 come from the third review (issue 17), row 70 from the own
+wire resistance of issue 18, and rows 71 and 72 from the operating range
+of issue 19. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -692,16 +693,18 @@ The table below gives one row for each finding.
    * - 53
      - Review entry 23. Crossed corners fail gd and bw.
      - high
-     - The crossing study of issue 19.
+     - The crossing study of issue 19, ``make crossings``.
      - ``part:study:crossings`` in ``signoff/pending``.
-     - Not built yet.
+     - Exists. Five of twelve crossings miss, listed with their figures
+       (section 16 of ``doc/tia.rst``). None mended.
    * - 54
      - Review entry 24. A DC photocurrent into IN starves Q1.
      - medium
      - None in the specification. The datasheet states the photocurrent up
        to which every row holds.
      - ``make photo-study`` (``doc/tia_photo.md``).
-     - Exists.
+     - Exists. With the specification's polarity the core holds none at
+       slow_cold (section 13 of ``doc/tia.rst``).
    * - 55
      - Review entry 25. The lever table left out most of the estimate, and
        the gain node had none.
@@ -847,3 +850,18 @@ The table below gives one row for each finding.
      - ``make wire-res`` (``doc/tia_wire_res.md``), and
        ``part:tool:npn_wire_res`` in ``signoff/pending``.
      - Open. Listed with its figures.
+   * - 71
+     - A supply step from 0 V to VCC in 1 ns stops with a time step too
+       small at Q4 at tt and fast_hot. A 10 ns ramp converges at every
+       corner.
+     - medium: start-up on a fast ramp is not shown
+     - None yet.
+     - ``make range-study`` (``doc/tia_range.md``).
+     - Open.
+   * - 72
+     - The photodiode at 100 fF misses bw at slow_cold and at 200 fF misses
+       bw and gd at slow_hot.
+     - medium: outside the specification's test condition
+     - None. The specification fixes 150 fF.
+     - ``make range-study``.
+     - Listed in section 13 of ``doc/tia.rst``.

@@ -1035,10 +1035,54 @@ list up to which every row holds, and the row that fails first above it.
 13.3 With the specification's polarity the core holds no average
 photocurrent at slow_cold, where bw, 15.26 GHz with none, falls below
 15 GHz at 10 uA. The current out of IN comes from GN through Rf and starves
-Q3. At the other corners it holds 20 uA or more. With the
-opposite polarity the limit is 100 uA at fast_hot, where Q5's Vce passes
-1.6 V. The photodiode capacitance, the supply gain and the supply step
-of the operating range are the work of issue 19.
+Q3. At the other corners it holds 20 uA or more. With the opposite polarity
+the limit is 100 uA at fast_hot, where Q5's Vce passes 1.6 V.
+
+13.4 The study ``doc/tia_range.md`` (``make range-study``) runs the rest
+of the operating range on the extracted layout at the five corners and
+code 3. With the photodiode at 100 fF in place of 150 fF the core misses
+bw at slow_cold (14.86 GHz), and at 200 fF it misses bw (14.85 GHz) and gd
+(10.12 ps) at slow_hot. Every other corner holds every row at both values.
+
+13.5 The table below gives the gain from VCC to OUT from the same study,
+in dB of V/V. The specification sets no limit on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 MHz
+     - 1 GHz
+     - 10 GHz
+   * - tt
+     - -33.1
+     - -33.7
+     - -13.1
+   * - slow_hot
+     - -31.1
+     - -28.1
+     - -12.8
+   * - slow_cold
+     - -37.5
+     - -39.3
+     - -12.5
+   * - fast_cold
+     - -34.5
+     - -41.1
+     - -13.3
+   * - fast_hot
+     - -31.6
+     - -31.0
+     - -14.1
+
+13.6 A supply step from 0 V to VCC in 1 ns does not converge with the
+kit's settings at tt and fast_hot. ngspice stops with a time step too small
+at Q4 as the ramp ends, at 0.98 and 1.90 ns. The other three corners
+converge and settle. With a 10 ns ramp every corner converges, and every
+run that converged ends within 0.3 mV and 0.1 % of the op bench's
+operating point, settled within 2 mV on OUT and 1 % of supply current
+after 92 to 165 ns. Whether the core starts at tt and fast_hot on a 1 ns
+ramp is therefore not shown.
 
 14. Trim
 ========
@@ -1285,3 +1329,42 @@ calculation of its five single vias and 3.21 Ohm of wire (48.21 against
 48.22 Ohm). The figure of a merged device is that of its units joined, as
 its netlist line sees them. The MOS, rppd and cap_cmim terminals of each
 net are joined at no resistance, so those devices still see none.
+
+16. Crossings
+=============
+
+16.1 The study ``doc/tia_crossings.md`` (``make crossings``) runs the codes
+bench at the four codes and the trim bench on the extracted layout at
+twelve crossings of the specification's ranges, with the kit's corner
+libraries. Four are the slow process at the high supply and the fast
+process at the low supply, each at both temperature ends. Eight put the
+transistors, HBT and MOS together, at one extreme and the resistors and
+capacitors at the other, at both supply ends and both temperature ends.
+
+16.2 Five of the twelve miss a row, as the table below gives. A crossing
+is named by its MOS process, its resistor and capacitor corner, its
+supply end and its temperature end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rows missed
+   * - ss_bcs_high_hot
+     - gd 11.80 to 15.02 ps at codes 3 to 0, trim_span 1.720 dB
+   * - ss_bcs_low_hot
+     - gd 11.67 to 13.05 ps at codes 3 to 0
+   * - ss_wcs_high_hot
+     - trim_span 1.782 dB
+   * - ss_bcs_low_cold
+     - zt 49.84 dBOhm at code 0
+   * - ff_wcs_low_cold
+     - bw 14.97 GHz at code 0
+
+16.3 None is mended yet. Slow transistors with fast passives at the hot end
+miss gd by up to 5 ps, which needs more speed in the core than a change of
+Cf gives, and the span falls short where the switches are slow and the
+rppd fast. The crossings stay listed with these figures in
+``part:study:crossings`` of ``signoff/pending``. The other rows hold at
+every crossing, the nearest peaking at 1.413 dB, trim_step_max at 0.779 dB,
+vce at 1.541 V, power at 9.49 mW and noise at 20.46 pA/rtHz.

@@ -1,0 +1,28 @@
+* run at ss, 2.375 V, -40 C, res bcs, cap bcs, hbt wcs
+.lib /pdk/models/cornerMOSlv.lib mos_ss
+.lib /pdk/models/cornerMOShv.lib mos_ss
+.lib /pdk/models/cornerRES.lib res_bcs
+.lib /pdk/models/cornerCAP.lib cap_bcs
+.lib /pdk/models/cornerHBT.lib hbt_wcs
+.lib /pdk/models/cornerDIO.lib dio_ss
+.temp -40
+.param vdd=2.375
+.param trim=0
+.include cells.spice
+XDUT IN OUT VCC 0 rgc_tia
+VCC VCC 0 {vdd}
+IIN 0 IN dc 0 ac 1
+CPD IN 0 150f m=1
+CL OUT 0 50f m=1
+.control
+set filetype=ascii
+op
+write tia_op.raw
+ac dec 100 10meg 100g
+write tia_ac.raw v(out)
+noise v(out) iin dec 100 10meg 15.2g
+setplot noise1
+write tia_noise.raw inoise_spectrum
+.endc
+.param vdd=2.375
+.param trim=0

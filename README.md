@@ -25,7 +25,7 @@ On a fresh machine two commands build and check everything.
 | `make` | Every layout in build/gds and every netlist in build/netlists, from source |
 | `make test` | The own layout checks, pytest, then `signoff run` on every configuration, whole |
 
-`make dc-table` runs the TIA's op bench at the five corners and rewrites the DC table doc/tia_dc.rst. `make feed-study` compares the two feeds of the TIA's node X at the five corners and rewrites doc/tia_feed.md. `make margin-study` adds a layout estimate to the TIA's schematic netlist and runs its ac bench at the five corners, as drawn and at four switch-free codes, then with the real trim legs at every code, and rewrites doc/tia_margin.md. `make photo-study` steps a DC photocurrent in both polarities through the TIA's ac bench on the extracted layout at the five corners and rewrites doc/tia_photo.md. `make wire-res` adds the project's own wire resistance at every npn13G2 terminal of the TIA to a copy of its extracted netlist, reruns the ac, codes and trim benches and rewrites doc/tia_wire_res.md. `make check` runs the own layout checks guard, centroid, dummies and devices on the test cells that hold what each judges, and guard and devices on rgc_tia. `make pictures` redraws the pictures in doc/images from the GDS, and `make fuse-plots` draws one read of the fuse path on each ramp into doc/images (it needs the plots extra, matplotlib). `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It also draws rppd_array, mim_bank and fuse_link at the edges of their ranges, and sizes just past the bounds of mim_bank, and rewrites doc/prims_sweep.md. It is not part of CI. CI runs .ci/run, which installs from Debian's packages any machine tool that the image lacks, then the Python packages, runs both commands and prints signoff/pending.
+`make dc-table` runs the TIA's op bench at the five corners and rewrites the DC table doc/tia_dc.rst. `make feed-study` compares the two feeds of the TIA's node X at the five corners and rewrites doc/tia_feed.md. `make margin-study` adds a layout estimate to the TIA's schematic netlist and runs its ac bench at the five corners, as drawn and at four switch-free codes, then with the real trim legs at every code, and rewrites doc/tia_margin.md. `make photo-study` steps a DC photocurrent in both polarities through the TIA's ac bench on the extracted layout at the five corners and rewrites doc/tia_photo.md. `make wire-res` adds the project's own wire resistance at every npn13G2 terminal of the TIA to a copy of its extracted netlist, reruns the ac, codes and trim benches and rewrites doc/tia_wire_res.md. `make crossings` runs the TIA's codes and trim benches at twelve crossings of the specification's ranges and rewrites doc/tia_crossings.md, and `make range-study` runs its photodiode capacitance, supply gain and supply step benches and rewrites doc/tia_range.md. `make check` runs the own layout checks guard, centroid, dummies and devices on the test cells that hold what each judges, and guard and devices on rgc_tia. `make pictures` redraws the pictures in doc/images from the GDS, and `make fuse-plots` draws one read of the fuse path on each ramp into doc/images (it needs the plots extra, matplotlib). `make sweep` draws hbt_pair at every accepted size, checks DRC, LVS and balance, and rewrites doc/pair_sweep.md. It also draws rppd_array, mim_bank and fuse_link at the edges of their ranges, and sizes just past the bounds of mim_bank, and rewrites doc/prims_sweep.md. It is not part of CI. CI runs .ci/run, which installs from Debian's packages any machine tool that the image lacks, then the Python packages, runs both commands and prints signoff/pending.
 
 ## 3. Layout
 
