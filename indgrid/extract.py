@@ -429,27 +429,7 @@ class Extraction:
 
     def solve_input(self, network, name, reached):
         """Resistors as (node, node, ohm), with each port's nodes joined into one."""
-        joiner = Joiner()
-        ports = {}
-        edges = []
-        for node in network.each_node():
-            key = node.object_id()
-            if node.type() == pex.RNodeType.VertexPort:
-                ports.setdefault("pin", []).append(key)
-            elif node.type() == pex.RNodeType.PolygonPort:
-                ports.setdefault((node.layer(), node.port_index()), []).append(key)
-        for keys in ports.values():
-            for key in keys[1:]:
-                joiner.join(key, keys[0])
-        for element in network.each_element():
-            ohms = element.resistance()
-            a, b = element.a().object_id(), element.b().object_id()
-            if not math.isfinite(ohms) or ohms < 0:
-                raise ExtractError(f"the extractor gave net {name} a resistor of {ohms} ohm")
-            if ohms == 0:
-                joiner.join(a, b)
-            else:
-                edges.append((a, b, ohms))
+        joiner, ports, edges = network_ports(network, name)
         edges = [(joiner.find(a), joiner.find(b), ohms) for a, b, ohms in edges]
         edges = [(a, b, ohms) for a, b, ohms in edges if a != b]
 
@@ -474,6 +454,36 @@ class Extraction:
                 raise ExtractError(f"the extractor leaves {terminal.name} unconnected from the pin of net {name}")
         edges = [edge for edge in edges if edge[0] in seen]
         return edges, pin, nodes
+
+
+def network_ports(network, name):
+    """The network's resistors as (node, node, ohm) and its port nodes, each port's nodes joined into one.
+
+    The vertex port is keyed "pin", each polygon port by (layer, index).
+    Resistors of zero ohm join their nodes instead.
+    """
+    joiner = Joiner()
+    ports = {}
+    edges = []
+    for node in network.each_node():
+        key = node.object_id()
+        if node.type() == pex.RNodeType.VertexPort:
+            ports.setdefault("pin", []).append(key)
+        elif node.type() == pex.RNodeType.PolygonPort:
+            ports.setdefault((node.layer(), node.port_index()), []).append(key)
+    for keys in ports.values():
+        for key in keys[1:]:
+            joiner.join(key, keys[0])
+    for element in network.each_element():
+        ohms = element.resistance()
+        a, b = element.a().object_id(), element.b().object_id()
+        if not math.isfinite(ohms) or ohms < 0:
+            raise ExtractError(f"the extractor gave net {name} a resistor of {ohms} ohm")
+        if ohms == 0:
+            joiner.join(a, b)
+        else:
+            edges.append((a, b, ohms))
+    return joiner, ports, edges
 
 
 def net_resistance(path, name, variant="nominal", cell=None):

@@ -2,7 +2,6 @@
 # wire_res.py -- wire resistance at every npn13G2 terminal of a block
 # ============================================================================
 
-import math
 import re
 from dataclasses import dataclass
 
@@ -11,7 +10,7 @@ import klayout.pex as pex
 
 from indgrid import kit
 from indgrid.draw import METALS, VIAS
-from indgrid.extract import DEVICE, Extraction, ExtractError, Joiner, connected
+from indgrid.extract import DEVICE, Extraction, ExtractError, connected, network_ports
 
 SIGNALS = ("C", "B", "E")
 SOURCE  = "source"
@@ -416,35 +415,15 @@ class Block(Extraction):
 
     def port_edges(self, name, network, has_vertex, polygons):
         """Resistors as (node, node, ohm) and the node of each port polygon and of the source."""
-        joiner = Joiner()
-        found = {}
-        edges = []
-        for node in network.each_node():
-            key = node.object_id()
-            if node.type() == pex.RNodeType.VertexPort:
-                found.setdefault("vertex", []).append(key)
-            elif node.type() == pex.RNodeType.PolygonPort:
-                found.setdefault((node.layer(), node.port_index()), []).append(key)
-        for keys in found.values():
-            for key in keys[1:]:
-                joiner.join(key, keys[0])
-        for element in network.each_element():
-            ohms = element.resistance()
-            a, b = element.a().object_id(), element.b().object_id()
-            if not math.isfinite(ohms) or ohms < 0:
-                raise ExtractError(f"the extractor gave net {name} a resistor of {ohms} ohm")
-            if ohms == 0:
-                joiner.join(a, b)
-            else:
-                edges.append((a, b, ohms))
+        joiner, found, edges = network_ports(network, name)
 
         # Source polygons and the vertex join into one node
         ids = {layer: index for index, layer in enumerate(METALS + VIAS)}
         counters, nodes, source = {}, {}, []
         if has_vertex:
-            if "vertex" not in found:
+            if "pin" not in found:
                 raise ExtractError(f"the extractor left the pin of net {name} unconnected")
-            source.append(found["vertex"][0])
+            source.append(found["pin"][0])
         for position, (owner, layer, polygon) in enumerate(polygons):
             number = counters.get(ids[layer], 0)
             counters[ids[layer]] = number + 1
