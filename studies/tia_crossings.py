@@ -22,6 +22,8 @@ import tia_ac                    # noqa: E402
 import tia_feed                  # noqa: E402
 import tia_trim                  # noqa: E402
 from indgrid import revision, spice  # noqa: E402
+from formats import markdown                     # noqa: E402
+from formats import shown as shown_decimals      # noqa: E402
 
 FOLDER    = Path("build/tia_crossings")
 CONFIG    = Path("signoff/tia.toml")
@@ -420,8 +422,7 @@ def decimals_of(name):
 
 
 def shown(value, name):
-    text = f"{value:.{decimals_of(name)}f}"
-    return text[1:] if re.fullmatch(r"-[0.]+", text) else text
+    return shown_decimals(value, decimals_of(name))
 
 
 def bound_words(bound):
@@ -433,10 +434,6 @@ def bound_words(bound):
 
 def place(crossing, code):
     return crossing if code is None else f"{crossing}, code {code}"
-
-
-def markdown(heads, rows):
-    return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def listed(words):

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "studies"))
 
 from indgrid import revision, spice              # noqa: E402
 from tia_table import TableError, post_figures   # noqa: E402
+from formats import shown                        # noqa: E402
 
 FOLDER  = Path("build/tia_feed")
 NETLIST = Path("build/netlists/rgc_tia.spice")
@@ -495,11 +496,6 @@ def measure_capacitance(names):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def shown(value, decimals):
-    text = f"{value:.{decimals}f}"
-    return text[1:] if re.fullmatch(r"-[0.]+", text) else text
-
 
 def document(tables, length, runs, command):
     heads = ["Feed", "Corner", "RC1 l (um)"] + [name for _, name, _ in COLUMNS]

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "studies"))
 import tia_ac                      # noqa: E402
 import tia_feed                    # noqa: E402
 from indgrid import revision, spice  # noqa: E402
+from formats import markdown, shown              # noqa: E402
 
 FOLDER  = Path("build/tia_margin")
 NETLIST = Path("build/netlists/rgc_tia.spice")
@@ -594,21 +595,12 @@ def trim_table(tables):
 # Report
 # ----------------------------------------------------------------------------
 
-def shown(value, decimals):
-    text = f"{value:.{decimals}f}"
-    return text[1:] if re.fullmatch(r"-[0.]+", text) else text
-
-
 def verdict(margin, decimals):
     return f"met by {shown(margin, decimals)}" if margin >= 0 else f"missed by {shown(-margin, decimals)}"
 
 
 def bound_words(end, bound):
     return f"{'at least' if end == 'least' else 'at most'} {bound:g}"
-
-
-def markdown(heads, rows):
-    return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def judgement(values, end, bounds, decimals):

@@ -22,6 +22,8 @@ sys.path.insert(0, str(ROOT / "studies"))
 import tia_ac                    # noqa: E402
 import tia_feed                  # noqa: E402
 from indgrid import revision, spice  # noqa: E402
+from formats import markdown                     # noqa: E402
+from formats import shown as shown_decimals      # noqa: E402
 
 FOLDER    = Path("build/tia_photo")
 CONFIG    = Path("signoff/tia.toml")
@@ -294,18 +296,13 @@ def decimals_of(figure):
 
 
 def shown(value, figure):
-    text = f"{value:.{decimals_of(figure)}f}"
-    return text[1:] if re.fullmatch(r"-[0.]+", text) else text
+    return shown_decimals(value, decimals_of(figure))
 
 
 def bound_words(least, most, unit):
     if least is not None and most is not None:
         return f"{least:g} to {most:g} {unit}"
     return f"at least {least:g} {unit}" if least is not None else f"at most {most:g} {unit}"
-
-
-def markdown(heads, rows):
-    return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def missed_words(found, rows, bounds):

@@ -23,6 +23,7 @@ import tia_feed                  # noqa: E402
 import tia_op                    # noqa: E402
 import tia_photo                 # noqa: E402
 from indgrid import raw, revision, spice  # noqa: E402
+from formats import markdown                     # noqa: E402
 
 FOLDER   = Path("build/tia_range")
 CONFIG   = Path("signoff/tia.toml")
@@ -430,10 +431,6 @@ def post(bench, folder):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def markdown(heads, rows):
-    return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
-
 
 def missed_words(found, rows, bounds):
     return tia_photo.missed_words(found, rows, bounds) if rows else "none"

@@ -8,8 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from indgrid import spice  # noqa: E402
+from formats import shown                        # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 FOLDER  = Path("build/signoff/tia.sim.op/spec/op")
@@ -131,11 +133,6 @@ def rows(names, found):
 # ----------------------------------------------------------------------------
 # RST
 # ----------------------------------------------------------------------------
-
-def shown(value, decimals):
-    text = f"{value:.{decimals}f}"
-    return text[1:] if re.fullmatch(r"-[0.]+", text) else text
-
 
 def table(title, heads, body):
     """A simple RST table under a table directive, values right-aligned."""

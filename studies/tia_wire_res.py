@@ -24,6 +24,7 @@ import tia_ac                               # noqa: E402
 import tia_feed                             # noqa: E402
 import tia_trim                             # noqa: E402
 from indgrid import extract, revision, spice, wire_res  # noqa: E402
+from formats import markdown, shown              # noqa: E402
 
 FOLDER    = Path("build/tia_wire_res")
 GDS       = Path("build/gds/rgc_tia.gds")
@@ -253,11 +254,6 @@ def worst(values, bounds):
 # Report
 # ----------------------------------------------------------------------------
 
-def shown(value, decimals):
-    text = f"{value:.{decimals}f}"
-    return text[1:] if re.fullmatch(r"-[0.]+", text) else text
-
-
 def place(key):
     corner, code = key
     return corner if code is None else f"{corner}, code {code}"
@@ -268,10 +264,6 @@ def bound_words(bounds):
     if least is not None and most is not None:
         return f"{least:g} to {most:g} {unit}"
     return f"{least:g} {unit} or more" if least is not None else f"{most:g} {unit} or less"
-
-
-def markdown(heads, rows):
-    return ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)] + ["| " + " | ".join(row) + " |" for row in rows]
 
 
 def largest(measured, names):
