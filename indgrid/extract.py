@@ -383,6 +383,20 @@ class Extraction:
 
     def network(self, geometry, metal, point, reached):
         ids = {name: index for index, name in enumerate(METALS + VIAS)}
+        tech = self.technology(geometry)
+        vertex_ports = {ids[metal]: [point]}
+        polygon_ports = {}
+        for terminal in reached:
+            polygon_ports.setdefault(ids[terminal.layer], []).append(terminal.polygon)
+        geometry = {ids[name]: region for name, region in geometry.items() if not region.is_empty()}
+        try:
+            return pex.RNetExtractor(self.dbu).extract(tech, geometry, vertex_ports, polygon_ports)
+        except RuntimeError as error:
+            raise ExtractError(f"the resistance extractor failed: {str(error).strip()}") from None
+
+    def technology(self, geometry):
+        """The extractor's conductors and vias, numbered as METALS then VIAS."""
+        ids = {name: index for index, name in enumerate(METALS + VIAS)}
         tech = pex.RExtractorTech()
         for name in METALS:
             conductor = pex.RExtractorTechConductor()
@@ -403,16 +417,7 @@ class Extraction:
             via.top_conductor = ids[METALS[index + 1]]
             via.resistance = self.rules.cut[name] * self.cut_area(name, geometry[name])
             tech.add_via(via)
-
-        vertex_ports = {ids[metal]: [point]}
-        polygon_ports = {}
-        for terminal in reached:
-            polygon_ports.setdefault(ids[terminal.layer], []).append(terminal.polygon)
-        geometry = {ids[name]: region for name, region in geometry.items() if not region.is_empty()}
-        try:
-            return pex.RNetExtractor(self.dbu).extract(tech, geometry, vertex_ports, polygon_ports)
-        except RuntimeError as error:
-            raise ExtractError(f"the resistance extractor failed: {str(error).strip()}") from None
+        return tech
 
     def cut_area(self, name, cuts):
         """Area of a cut in um2; the cuts of one layer on a net must share one size."""

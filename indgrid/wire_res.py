@@ -389,20 +389,7 @@ class Block(Extraction):
 
     def port_network(self, name, geometry, vertex, polygons):
         ids = {layer: index for index, layer in enumerate(METALS + VIAS)}
-        tech = pex.RExtractorTech()
-        for layer in METALS:
-            conductor = pex.RExtractorTechConductor()
-            conductor.layer = ids[layer]
-            conductor.resistance = self.rules.sheet[layer]
-            conductor.algorithm = pex.Algorithm.SquareCounting
-            tech.add_conductor(conductor)
-        for index, layer in enumerate(VIAS):
-            via = pex.RExtractorTechVia()
-            via.cut_layer = ids[layer]
-            via.bottom_conductor = ids[METALS[index]]
-            via.top_conductor = ids[METALS[index + 1]]
-            via.resistance = self.rules.cut[layer] * self.cut_area(layer, geometry[layer])
-            tech.add_via(via)
+        tech = self.technology(geometry)
         vertex_ports = {ids[layer]: points for layer, points in vertex.items()}
         polygon_ports = {}
         for _, layer, polygon in polygons:

@@ -19,10 +19,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 
 import tia_ac                    # noqa: E402
-import tia_feed                  # noqa: E402
 import tia_trim                  # noqa: E402
 from indgrid import revision, spice  # noqa: E402
-from formats import markdown                     # noqa: E402
+from formats import FormatError, markdown, toml_table, toml_value # noqa: E402
 from formats import shown as shown_decimals      # noqa: E402
 
 FOLDER    = Path("build/tia_crossings")
@@ -187,20 +186,6 @@ def limits(table):
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
-
-def toml_value(value):
-    try:
-        return tia_feed.toml_value(value)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
-
-def toml_table(header, table):
-    try:
-        return tia_feed.toml_table(header, table)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
 
 def configuration(source, corners):
     """The product's library and its codes and trim benches, with the crossings as corners, one thread."""
@@ -600,7 +585,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         study(arguments.out, " ".join([COMMAND, *argv]))
-    except (StudyError, OSError, tomllib.TOMLDecodeError) as error:
+    except (StudyError, FormatError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"tia_crossings: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import json
 import math
 import os
 import re
@@ -21,7 +20,7 @@ sys.path.insert(0, str(ROOT / "studies"))
 
 from indgrid import revision, spice              # noqa: E402
 from tia_table import TableError, post_figures   # noqa: E402
-from formats import shown                        # noqa: E402
+from formats import FormatError, shown, toml_table, toml_value  # noqa: E402
 
 FOLDER  = Path("build/tia_feed")
 NETLIST = Path("build/netlists/rgc_tia.spice")
@@ -172,23 +171,6 @@ def variant(text, length_um):
 # ----------------------------------------------------------------------------
 # Configurations
 # ----------------------------------------------------------------------------
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return f"{value:g}"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise StudyError(f"{CONFIG} holds {value!r}, which the study cannot copy")
-
-
-def toml_table(header, table):
-    width = max(len(key) for key in table)
-    return [header] + [f"{key.ljust(width)} = {toml_value(value)}" for key, value in table.items()] + [""]
-
 
 def configuration(source, feed):
     """A scratch configuration for one feed: the product's limits, ac and op benches and rf_current row."""
@@ -566,7 +548,7 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
         else:
             study(arguments.out, " ".join([COMMAND, *argv]))
-    except (StudyError, OSError) as error:
+    except (StudyError, FormatError, OSError) as error:
         print(f"tia_feed: {error}", file=sys.stderr)
         return 1
     return 0

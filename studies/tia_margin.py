@@ -19,9 +19,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 
 import tia_ac                      # noqa: E402
-import tia_feed                    # noqa: E402
 from indgrid import revision, spice  # noqa: E402
-from formats import markdown, shown              # noqa: E402
+from formats import FormatError, markdown, shown, toml_table, toml_value # noqa: E402
 
 FOLDER  = Path("build/tia_margin")
 NETLIST = Path("build/netlists/rgc_tia.spice")
@@ -342,20 +341,6 @@ def judge_codes(codes, product):
 # ----------------------------------------------------------------------------
 # Configurations
 # ----------------------------------------------------------------------------
-
-def toml_value(value):
-    try:
-        return tia_feed.toml_value(value)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
-
-def toml_table(header, table):
-    try:
-        return tia_feed.toml_table(header, table)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
 
 def configuration(source, estimate, case, bench=BENCH):
     """A scratch configuration of one case: the product's limits and one bench, one ngspice thread."""
@@ -970,7 +955,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         study(arguments.out, arguments.estimate, " ".join([COMMAND, *argv]))
-    except (StudyError, OSError) as error:
+    except (StudyError, FormatError, OSError) as error:
         print(f"tia_margin: {error}", file=sys.stderr)
         return 1
     return 0

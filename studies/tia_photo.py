@@ -20,9 +20,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 
 import tia_ac                    # noqa: E402
-import tia_feed                  # noqa: E402
 from indgrid import revision, spice  # noqa: E402
-from formats import markdown                     # noqa: E402
+from formats import FormatError, markdown, toml_table, toml_value # noqa: E402
 from formats import shown as shown_decimals      # noqa: E402
 
 FOLDER    = Path("build/tia_photo")
@@ -119,20 +118,6 @@ def photo_deck(text):
         raise StudyError(f"IIN has the DC value {match[2]}, not 0")
     lines[sources[0]] = f"{match[1]}{{{PARAMETER}}}{match[3]}"
     return "\n".join(lines)
-
-
-def toml_value(value):
-    try:
-        return tia_feed.toml_value(value)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
-
-def toml_table(header, table):
-    try:
-        return tia_feed.toml_table(header, table)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
 
 
 def configuration(source):
@@ -435,7 +420,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         study(arguments.out, " ".join([COMMAND, *argv]))
-    except (StudyError, OSError, tomllib.TOMLDecodeError) as error:
+    except (StudyError, FormatError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"tia_photo: {error}", file=sys.stderr)
         return 1
     return 0

@@ -19,11 +19,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 
 import tia_ac                    # noqa: E402
-import tia_feed                  # noqa: E402
 import tia_op                    # noqa: E402
 import tia_photo                 # noqa: E402
 from indgrid import raw, revision, spice  # noqa: E402
-from formats import markdown                     # noqa: E402
+from formats import FormatError, markdown, toml_table, toml_value # noqa: E402
 
 FOLDER   = Path("build/tia_range")
 CONFIG   = Path("signoff/tia.toml")
@@ -172,20 +171,6 @@ def power_up_deck(text):
 # ----------------------------------------------------------------------------
 # Configuration
 # ----------------------------------------------------------------------------
-
-def toml_value(value):
-    try:
-        return tia_feed.toml_value(value)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
-
-def toml_table(header, table):
-    try:
-        return tia_feed.toml_table(header, table)
-    except tia_feed.StudyError as error:
-        raise StudyError(str(error)) from None
-
 
 def configuration(source):
     """The product's library and op bench, the ac bench on the capacitance deck, and the two new benches."""
@@ -598,7 +583,7 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
             return 0
         study(arguments.out, " ".join([COMMAND, *argv]))
-    except (StudyError, OSError, tomllib.TOMLDecodeError) as error:
+    except (StudyError, FormatError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"tia_range: {error}", file=sys.stderr)
         return 1
     return 0

@@ -21,10 +21,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 
 import tia_ac                               # noqa: E402
-import tia_feed                             # noqa: E402
 import tia_trim                             # noqa: E402
 from indgrid import extract, revision, spice, wire_res  # noqa: E402
-from formats import markdown, shown              # noqa: E402
+from formats import FormatError, markdown, shown, toml_table, toml_value  # noqa: E402
 
 FOLDER    = Path("build/tia_wire_res")
 GDS       = Path("build/gds/rgc_tia.gds")
@@ -112,12 +111,12 @@ def configuration(source, case, variant):
     path = config_path(case, variant)
     lines = ["# " + "=" * 76, f"# {path.name} -- scratch configuration of studies/tia_wire_res.py", "# " + "=" * 76, ""]
     try:
-        lines += [f"include = {tia_feed.toml_value(source['include'])}", ""]
-        lines += tia_feed.toml_table("[library]", library)
+        lines += [f"include = {toml_value(source['include'])}", ""]
+        lines += toml_table("[library]", library)
         for name in BENCHES:
-            lines += tia_feed.toml_table("[[bench]]", benches[name])
-        lines += tia_feed.toml_table("[spice]", {"init": ["set num_threads=1"]})
-    except tia_feed.StudyError as error:
+            lines += toml_table("[[bench]]", benches[name])
+        lines += toml_table("[spice]", {"init": ["set num_threads=1"]})
+    except FormatError as error:
         raise StudyError(str(error)) from None
     return "\n".join(lines)
 
