@@ -24,11 +24,15 @@ SUPPLY     = "vcc"
 
 OP_FILE    = "tia_op.raw"
 AC_FILE    = "tia_ac.raw"
+SPAN_FILE  = "tia_span.raw"
 NOISE_FILE = "tia_noise.raw"
 DECK_FILE  = "run.sp"
 CELLS_FILE = "cells.spice"
 
-PLOTS = {OP_FILE: "operating point", AC_FILE: "ac analysis", NOISE_FILE: "noise spectral density curves"}
+DELAY_SPAN = f"{AC_FILE} with {SPAN_FILE}"
+
+PLOTS = {OP_FILE: "operating point", AC_FILE: "ac analysis", SPAN_FILE: "ac analysis",
+         NOISE_FILE: "noise spectral density curves"}
 
 
 class BenchError(RuntimeError):
@@ -47,15 +51,17 @@ def read_plot(folder, name):
     return plot
 
 
+def real_frequency(value, where):
+    if isinstance(value, complex):
+        if value.imag != 0:
+            raise BenchError(f"{where}: frequency {value} is not real")
+        return value.real
+    return value
+
+
 def frequencies(plot, where):
     """The frequency vector as real numbers, strictly rising from 10 MHz within the tolerance."""
-    found = []
-    for value in plot["frequency"]:
-        if isinstance(value, complex):
-            if value.imag != 0:
-                raise BenchError(f"{where}: frequency {value} is not real")
-            value = value.real
-        found.append(value)
+    found = [real_frequency(value, where) for value in plot["frequency"]]
     if len(found) < 2:
         raise BenchError(f"{where}: {len(found)} frequency point, not a sweep")
     if any(low >= high for low, high in zip(found, found[1:])):
@@ -79,6 +85,26 @@ def ac_sweep(plot):
         raise BenchError(f"{AC_FILE}: v(out) is zero at some point, so it has no magnitude in dB or phase")
     kept = [index for index, frequency in enumerate(found) if frequency <= AC_STOP * (1 + TOLERANCE)]
     return [found[index] for index in kept], [complex(values[index]) for index in kept]
+
+
+def span_point(plot):
+    """Frequency and v(out) of the one point of the span plot, at 15 GHz within the tolerance."""
+    found = plot["frequency"]
+    if len(found) != 1:
+        raise BenchError(f"{SPAN_FILE}: {len(found)} frequency points, not one at {SPAN_STOP:.6g} Hz")
+    frequency = real_frequency(found[0], SPAN_FILE)
+    if abs(frequency / SPAN_STOP - 1) > TOLERANCE:
+        raise BenchError(f"{SPAN_FILE}: the point lies at {frequency:.6g} Hz, not {SPAN_STOP:.6g} Hz")
+    value = complex(plot["v(out)"][0])
+    if value == 0:
+        raise BenchError(f"{SPAN_FILE}: v(out) is zero, so it has no phase")
+    return frequency, value
+
+
+def delay_span(found, values, point):
+    """The AC points short of 15 GHz by more than the tolerance, then the one point of the span plot."""
+    kept = [index for index, frequency in enumerate(found) if frequency < SPAN_STOP * (1 - TOLERANCE)]
+    return [found[index] for index in kept] + [point[0]], [values[index] for index in kept] + [point[1]]
 
 
 def noise_sweep(plot):
@@ -130,18 +156,23 @@ def peaking_db(values):
 def group_delays(found, values):
     """Group delay between each pair of adjacent points up to 15 GHz, as (midpoint frequency, seconds).
 
+    The points are those of delay_span. A span whose last point falls short
+    of 15 GHz by more than the tolerance fails, so that the AC sweep alone,
+    whose grid has no point at 15 GHz, never stands in for it.
+
     The phase step between adjacent points is the angle of their ratio, which
     unwraps the phase as long as each step stays under a quarter turn. A larger
     step means the sweep is too coarse to unwrap, and fails.
     """
     kept = [index for index, frequency in enumerate(found) if frequency <= SPAN_STOP * (1 + TOLERANCE)]
     if len(kept) < 3:
-        raise BenchError(f"{AC_FILE}: {len(kept)} points up to {SPAN_STOP:.6g} Hz, too few for two delays")
+        raise BenchError(f"{DELAY_SPAN}: {len(kept)} points up to {SPAN_STOP:.6g} Hz, too few for two delays")
+    reaches([found[index] for index in kept], SPAN_STOP, DELAY_SPAN)
     delays = []
     for index in kept[:-1]:
         step = cmath.phase(values[index + 1] / values[index])
         if abs(step) > math.pi / 2:
-            raise BenchError(f"{AC_FILE}: the phase steps by {step:.3f} rad between {found[index]:.6g} Hz and "
+            raise BenchError(f"{DELAY_SPAN}: the phase steps by {step:.3f} rad between {found[index]:.6g} Hz and "
                              f"{found[index + 1]:.6g} Hz, too coarse to unwrap")
         omega = 2 * math.pi * (found[index + 1] - found[index])
         delays.append(((found[index] + found[index + 1]) / 2, -step / omega))
@@ -233,6 +264,7 @@ def figures(folder):
             raise BenchError(f"no {name} in {folder}")
     op = read_plot(folder, OP_FILE)
     found, values = ac_sweep(read_plot(folder, AC_FILE))
+    span_found, span_values = delay_span(found, values, span_point(read_plot(folder, SPAN_FILE)))
     noise_found, density = noise_sweep(read_plot(folder, NOISE_FILE))
     deck = (folder / DECK_FILE).read_text(errors="replace")
     cells = (folder / CELLS_FILE).read_text(errors="replace")
@@ -240,7 +272,7 @@ def figures(folder):
         "zt_dbohm":   zt_dbohm(values),
         "bw_ghz":     bw_ghz(found, values),
         "peaking_db": peaking_db(values),
-        "gd_var_ps":  gd_var_ps(found, values),
+        "gd_var_ps":  gd_var_ps(span_found, span_values),
         "in_avg_pa":  in_avg_pa(noise_found, density),
         "power_mw":   power_mw(op),
         "vce_max_v":  vce_max_v(op, deck, cells),

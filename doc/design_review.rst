@@ -29,8 +29,8 @@ rows 60 to 62 were found while the faster core was designed in issue 15,
 by scratch runs with the layout estimate and sign-off runs of the
 extracted layout. Rows 63 to 65 were found while the trim was built in
 issue 16, rows 66 to 69 come from the third review (issue 17), row 70 from the own
-wire resistance of issue 18, and rows 71 and 72 from the operating range
-of issue 19. Each row gives the
+wire resistance of issue 18, rows 71 and 72 from the operating range
+of issue 19, and row 73 from issue 25. Each row gives the
 failing case, its severity, the fix (or the reason there is none), the test
 or run that must cover it, and the state of that test at this commit.
 
@@ -865,3 +865,10 @@ The table below gives one row for each finding.
      - None. The specification fixes 150 fF.
      - ``make range-study``.
      - Listed in section 13 of ``doc/tia.rst``.
+   * - 73
+     - gd_codes 10.3 ps at tt, 2.625 V, 85 C, code 0, from Q5's
+       self-heating at 1.52 V Vce. No sign-off corner held that point.
+     - medium
+     - RC5 of 11 um holds Q5's Vce near half the supply.
+     - The four tt corners of ``signoff/tia.toml``.
+     - Fixed.

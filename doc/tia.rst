@@ -262,8 +262,8 @@ by Rf.
 2.3 The emitter follower Q5 outside the loop drives the pin OUT and its
 load, so that the 50 fF of the specification's load and the wiring of the
 pin no longer sit on GN. Its sink is the rppd R5S to VSS. Its collector
-C5 sits below VCC by the drop across the rppd RC5 and is bypassed to VSS
-by the cap_cmim CB5. Rf and Cf cannot be taken from OUT, because GN would
+C5 sits below VCC by the drop across the rppd RC5, two segments in
+series, and is bypassed to VSS by the cap_cmim CB5. Rf and Cf cannot be taken from OUT, because GN would
 then need one Vbe more than X (design review row 51).
 
 2.4 The local loop is damped by RD and CD in series from B1 to ground. They
@@ -364,9 +364,9 @@ that draws each device (section 5).
      - 2 by 5 um, 2 by 4 um, 3.05 by 3.05 um
      - Gain stage load, feedback
      - rppd_array each, one cap_cmim
-   * - Q5, RC5, CB5, R5S
+   * - Q5, RC5_1, RC5_2, CB5, R5S
      - npn13G2, rppd, cap_cmim, rppd
-     - Nx 2, 2 by 8 um, 22 by 22 um, 2 by 17 um
+     - Nx 2, 2 by 5.5 um each, two in series, 22 by 22 um, 2 by 17 um
      - Output follower, its collector load and bypass, its sink
      - one unit in its own ring, rppd_array each, one cap_cmim
    * - RL0_1 to RL0_4, RL1_1, RL1_2, CL0, CL1
@@ -705,13 +705,16 @@ is therefore drawn as one device of Nx 9, as extraction sees it, and Q4
 of Nx 2 at about 0.45 mA sets the balance of the two.
 
 9.3 The follower Q5 is outside the loop, so its Vbe shift reaches OUT
-unchecked. With its collector at VCC it added up to 17 ps in the review
-(design review row 52). Its collector rppd RC5 and its sink rppd R5S hold
-its dissipation nearly steady against the output level, and CB5 holds C5
-still above the thermal corner. Without CB5 the load current moved C5, which
-reached GN through Q5's base-collector capacitance, and gd at slow_hot was
-15 ps in scratch runs (row 61). The balance of RC5 and R5S holds at one
-output level only (row 58).
+unchecked. Below the corner of RC5 and CB5, Q5 carries Vout/R5S at a Vce of
+VCC - Vout (1 + RC5/R5S). Its power therefore moves with the output level
+in proportion to 2 Vce - VCC, and holds still when Vce is half the supply.
+RC5 is 11 um long, 0.65 of R5S, which holds Vce of Q5 near half the supply
+at the hot corners, where the shift acts most, and below it at the cold
+corners (doc/tia_dc.rst). CB5 holds C5 still above the thermal corner.
+Without CB5 the load current moved C5, which reached GN through Q5's
+base-collector capacitance, and gd at slow_hot was 15 ps in scratch runs
+(row 61). The balance of RC5 and R5S holds at one output level only
+(rows 58 and 73).
 
 9.4 CD and RD make the input look inductive, and that inductance adds
 delay at low frequency. The mim_bank that draws CD holds at least two units
@@ -839,8 +842,11 @@ sign-off ties to ground through 1e15 Ohm.
 model received NaN in every op run. The operating points converge and
 agree between the op and ac benches within 0.1 % of power.
 
-11.8 The noise and delay spans are taken on the grid of the control script,
-100 points a decade. The last delay point lies at 14.6 GHz, short of 15 GHz.
+11.8 The delay span is taken on the grid of the control script, 100 points
+a decade, and ends with a point at exactly 15 GHz from a second AC analysis
+of one point. The noise span is taken on the same grid and cut at 15 GHz,
+with the squared density interpolated linearly in frequency across the last
+interval.
 
 11.9 The output follower's power balance holds at one output level only
 (section 9.3), and the power at fast_hot, 9.65 mW, leaves 0.35 mW to the

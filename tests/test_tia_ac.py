@@ -78,15 +78,25 @@ def raw_text(plotname, names, points, complex_values):
     return "\n".join(lines) + "\n"
 
 
-def ac_stored_case(frequencies, levels, delays=None):
-    """v(out) at each frequency from its level in dB and, optionally, a delay in ps over each interval."""
+def delay_phases(frequencies, delays=None):
+    """Phase at each frequency, from 0 at the first and a delay in ps over each interval."""
     phases = [0.0]
     for index in range(len(frequencies) - 1):
         delay = delays[index] * 1e-12 if delays else 0.0
         phases.append(phases[-1] - 2 * math.pi * (frequencies[index + 1] - frequencies[index]) * delay)
+    return phases
+
+
+def ac_stored_case(frequencies, levels, delays=None):
+    """v(out) at each frequency from its level in dB and, optionally, a delay in ps over each interval."""
     points = [[frequency, 10 ** (level / 20) * cmath.exp(1j * phase)]
-              for frequency, level, phase in zip(frequencies, levels, phases)]
+              for frequency, level, phase in zip(frequencies, levels, delay_phases(frequencies, delays))]
     return raw_text("AC Analysis", ["frequency", "v(out)"], points, True)
+
+
+def span_stored_case(frequencies, value):
+    """The plot of the span file, with the one value of v(out) at each frequency."""
+    return raw_text("AC Analysis", ["frequency", "v(out)"], [[frequency, value] for frequency in frequencies], True)
 
 
 def noise_stored_case(frequencies, densities_pa):
@@ -108,6 +118,11 @@ DROP    = [1e7, 1 * GHZ, 10 * GHZ, 20 * GHZ, 50 * GHZ, 100 * GHZ]
 DELAY   = [1e7, 1 * GHZ, 5 * GHZ, 15 * GHZ, 50 * GHZ, 100 * GHZ]
 PEAKS   = [1e7, 2 * GHZ, 5 * GHZ, 10 * GHZ, 20 * GHZ, 100 * GHZ, 200 * GHZ]
 FLAT_DB = [60, 60, 60, 60, 50, 40]
+
+# Span points at 60 dB. SPAN_VALUE gives 8 ps from the 5 GHz point of ac_delay_falling, whose own 15 GHz
+# point gives 5 ps. COARSE_VALUE gives 30 ps from that of ac_coarse_phase, too coarse a step to unwrap.
+SPAN_VALUE   = 1e3 * cmath.exp(1j * delay_phases(DELAY[:4], [20, 15, 8])[-1])
+COARSE_VALUE = 1e3 * cmath.exp(1j * delay_phases(DELAY[:4], [10, 10, 30])[-1])
 
 # Vce of xdut.xq1 and xdut.xs.xq: 1.3 V and 0.9 V, then 0.9 V and 1.3 V
 HIGH_FIRST = {"xdut.c1": 1.3, "xdut.b1": 0.8, "xdut.c2": 1.5, "xdut.xs.b": 0.95, "xdut.e2": 0.6}
@@ -132,6 +147,13 @@ def generated():
         "noise_clipped.raw":       noise_stored_case([1e7, 10 * GHZ, 20 * GHZ], [10, 10, 30]),
         "noise_short.raw":         noise_stored_case([1e7, 1 * GHZ, 10 * GHZ, 14.79 * GHZ], [10, 10, 10, 10]),
         "noise_negative.raw":      noise_stored_case([1e7, 1 * GHZ, 10 * GHZ, 15 * GHZ], [10, -10, 10, 10]),
+        "span_good.raw":           span_stored_case([15 * GHZ], SPAN_VALUE),
+        "span_above.raw":          span_stored_case([15.016 * GHZ], SPAN_VALUE),
+        "span_below.raw":          span_stored_case([14.984 * GHZ], SPAN_VALUE),
+        "span_two_points.raw":     span_stored_case([14.79 * GHZ, 15 * GHZ], SPAN_VALUE),
+        "span_zero.raw":           span_stored_case([15 * GHZ], 0),
+        "span_coarse_phase.raw":   span_stored_case([15 * GHZ], COARSE_VALUE),
+        "span_noise_plot.raw":     noise_stored_case([15 * GHZ], [10]),
         "op_high_first.raw":       op_stored_case(HIGH_FIRST),
         "op_high_last.raw":        op_stored_case(HIGH_LAST),
         "op_no_base.raw":          op_stored_case({net: volts for net, volts in HIGH_FIRST.items() if net != "xdut.xs.b"}),
@@ -142,6 +164,7 @@ def generated():
     cases["ac_bad_number.raw"] = re.sub(r"(?m)^(\t\d\.)", r"\1O", cases["ac_delay_falling.raw"], count=1)
     cases["ac_wrong_count.raw"] = cases["ac_delay_falling.raw"].replace("No. Points: 6", "No. Points: 7")
     cases["noise_bad_number.raw"] = re.sub(r"(?m)^(\t\d\.)", r"\1O", cases["noise_flat.raw"], count=1)
+    cases["span_bad_number.raw"] = re.sub(r"(?m)^(\t\d\.)", r"\1O", cases["span_good.raw"], count=1)
     return cases
 
 
@@ -203,6 +226,11 @@ def ac_of(folder):
     return tia_ac.ac_sweep(tia_ac.read_plot(folder, tia_ac.AC_FILE))
 
 
+def span_of(folder):
+    point = tia_ac.span_point(tia_ac.read_plot(folder, tia_ac.SPAN_FILE))
+    return tia_ac.delay_span(*ac_of(folder), point)
+
+
 # ----------------------------------------------------------------------------
 # Second calculations
 # ----------------------------------------------------------------------------
@@ -218,14 +246,18 @@ def one_pole_bw():
     return corner * math.sqrt(10 ** 0.3 * (1 + (1e7 / corner) ** 2) - 1) / 1e9
 
 
+def one_pole_value(frequency):
+    return R_IN / (1 + 2j * math.pi * frequency * R_IN * C_IN)
+
+
 def one_pole_delay(frequency):
     tau = R_IN * C_IN
     return tau / (1 + (2 * math.pi * frequency * tau) ** 2)
 
 
 def one_pole_gd_var(stop=15e9):
-    """Analytic delay at the first and last midpoints of the grid up to STOP, in ps."""
-    kept = [frequency for frequency in GRID if frequency <= stop]
+    """Analytic delay at the first and last midpoints of the grid closed by a point at STOP, in ps."""
+    kept = [frequency for frequency in GRID if frequency < stop * (1 - 1e-3)] + [stop]
     return (one_pole_delay((kept[0] + kept[1]) / 2) - one_pole_delay((kept[-2] + kept[-1]) / 2)) * 1e12
 
 
@@ -249,13 +281,27 @@ def test_bandwidth(one_pole):
     assert agrees("bw_ghz", tia_ac.bw_ghz(found, values), one_pole_bw())
 
 
+def test_ngspice_span_point(one_pole):
+    frequency, value = tia_ac.span_point(tia_ac.read_plot(one_pole, tia_ac.SPAN_FILE))
+    assert frequency == 15e9
+    assert value == pytest.approx(one_pole_value(15e9), rel=1e-6)
+
+
 def test_group_delay(one_pole):
-    found, values = ac_of(one_pole)
+    # grid points to 14.79 GHz, then 15 GHz
+    found, values = span_of(one_pole)
     delays = tia_ac.group_delays(found, values)
-    assert len(delays) == sum(frequency <= 15e9 for frequency in GRID) - 1
+    assert len(delays) == sum(frequency <= 15e9 for frequency in GRID)
+    assert delays[-1][0] == pytest.approx((GRID[317] + 15e9) / 2, rel=1e-12)
     for frequency, delay in delays:
         assert delay == pytest.approx(one_pole_delay(frequency), rel=1e-4)
     assert agrees("gd_var_ps", tia_ac.gd_var_ps(found, values), one_pole_gd_var())
+
+
+def test_group_delay_without_span_point_fails(one_pole):
+    found, values = ac_of(one_pole)
+    with pytest.raises(tia_ac.BenchError, match="stops at 1.47911e\\+10 Hz, short of 1.5e\\+10 Hz"):
+        tia_ac.group_delays(found, values)
 
 
 def test_noise_of_lone_resistor(one_pole):
@@ -264,7 +310,7 @@ def test_noise_of_lone_resistor(one_pole):
 
 
 def test_noise_density_of_lone_resistor(one_pole):
-    # The density needs no span, so it is checked while the average above is a listed miss.
+    # The density needs no span, so it is checked apart from the average.
     density = raw.read(one_pole / tia_ac.NOISE_FILE)["inoise_spectrum"]
     assert all(agrees("in_avg_pa", value * 1e12, one_pole_noise()) for value in density)
 
@@ -306,6 +352,7 @@ MISTAKES = [
     ("bw_ghz",    "grid point after the crossing",  lambda: crossing_neighbours()[1]),
     ("bw_ghz",    "half power in place of 3 dB",    lambda: 1 / (2 * math.pi * R_IN * C_IN) / 1e9),
     ("gd_var_ps", "doubled",                        lambda: 2 * one_pole_gd_var()),
+    ("gd_var_ps", "span to 14.79 GHz",              lambda: one_pole_gd_var(GRID[317])),
     ("gd_var_ps", "span to 100 GHz",                lambda: one_pole_gd_var(100e9)),
     ("gd_var_ps", "span to 10 GHz",                 lambda: one_pole_gd_var(10e9)),
     ("in_avg_pa", "2kT in place of 4kT",            lambda: one_pole_noise() / math.sqrt(2)),
@@ -324,7 +371,7 @@ def test_tolerance_refuses_mistake(name, mistake, value):
 
 def test_group_delay_sign(one_pole):
     # A swapped sign leaves the variation alone, so the delays themselves are checked.
-    found, values = ac_of(one_pole)
+    found, values = span_of(one_pole)
     first = tia_ac.group_delays(found, values)[0][1]
     assert first == pytest.approx(R_IN * C_IN, rel=1e-3)
 
@@ -418,6 +465,42 @@ def test_noise_stop_tolerance(stop, passes):
             tia_ac.noise_sweep(plot)
 
 
+def span_plot(frequency, value=1e3):
+    return raw.Plot("AC Analysis", {"frequency": [frequency], "v(out)": [complex(value)]})
+
+
+@pytest.mark.parametrize("frequency, passes", [(complex(15.014e9, 0), True), (complex(15.016e9, 0), False),
+                                               (complex(14.986e9, 0), True), (complex(14.984e9, 0), False)])
+def test_span_point_tolerance(frequency, passes):
+    if passes:
+        assert tia_ac.span_point(span_plot(frequency)) == (frequency.real, 1e3)
+    else:
+        with pytest.raises(tia_ac.BenchError, match=re.escape(f"lies at {frequency.real:.6g} Hz, not 1.5e+10 Hz")):
+            tia_ac.span_point(span_plot(frequency))
+
+
+def test_span_point_not_real_fails():
+    with pytest.raises(tia_ac.BenchError, match="is not real"):
+        tia_ac.span_point(span_plot(complex(15e9, 1.0)))
+
+
+def test_delay_span_drops_points_at_15_ghz():
+    found = [1e7, 1e9, 14.984e9, 14.986e9, 15e9, 20e9]
+    values = [1, 2, 3, 4, 5, 6]
+    assert tia_ac.delay_span(found, values, (15.001e9, 7)) == ([1e7, 1e9, 14.984e9, 15.001e9], [1, 2, 3, 7])
+
+
+@pytest.mark.parametrize("stop, passes", [(14.986e9, True), (14.984e9, False)])
+def test_group_delay_stop_tolerance(stop, passes):
+    found = [1e7, 1e9, stop]
+    values = [1, cmath.exp(-0.1j), cmath.exp(-0.2j)]
+    if passes:
+        assert len(tia_ac.group_delays(found, values)) == 2
+    else:
+        with pytest.raises(tia_ac.BenchError, match="short of 1.5e\\+10 Hz"):
+            tia_ac.group_delays(found, values)
+
+
 # ----------------------------------------------------------------------------
 # Whole post on fixed files
 # ----------------------------------------------------------------------------
@@ -427,14 +510,16 @@ GOOD = {
     "cells.spice":   "npn_pair.spice",
     "tia_op.raw":    "op_high_first.raw",
     "tia_ac.raw":    "ac_delay_falling.raw",
+    "tia_span.raw":  "span_good.raw",
     "tia_noise.raw": "noise_flat.raw",
 }
 
+# Delays of 20, 15 and 8 ps, the last from the span point, where the AC sweep's own 15 GHz point gives 5 ps
 GOOD_FIGURES = {
     "zt_dbohm":   60.0,
     "bw_ghz":     15 * (50 / 15) ** 0.3,
     "peaking_db": 0.0,
-    "gd_var_ps":  15.0,
+    "gd_var_ps":  12.0,
     "in_avg_pa":  10.0,
     "power_mw":   6.0,
     "vce_max_v":  1.3,
@@ -474,13 +559,22 @@ FAILURES = [
     ("bad number",        dict(tia_ac_raw="ac_bad_number.raw"),       "is not a number"),
     ("wrong point count", dict(tia_ac_raw="ac_wrong_count.raw"),      "expected 21"),
     ("bad noise number",  dict(tia_noise_raw="noise_bad_number.raw"), "is not a number"),
+    ("no span file",      dict(tia_span_raw=None),                    "tia_span.raw: no raw file"),
+    ("span above",        dict(tia_span_raw="span_above.raw"),        "lies at 1.5016e+10 Hz, not 1.5e+10 Hz"),
+    ("span below",        dict(tia_span_raw="span_below.raw"),        "lies at 1.4984e+10 Hz, not 1.5e+10 Hz"),
+    ("span two points",   dict(tia_span_raw="span_two_points.raw"),   "2 frequency points, not one at 1.5e+10 Hz"),
+    ("bad span number",   dict(tia_span_raw="span_bad_number.raw"),   "is not a number"),
+    ("span zero",         dict(tia_span_raw="span_zero.raw"),         "tia_span.raw: v(out) is zero"),
+    ("span as noise",     dict(tia_span_raw="span_noise_plot.raw"),   "tia_span.raw holds the plot 'Noise Spectral"),
+    ("span as ac sweep",  dict(tia_span_raw="ac_delay_falling.raw"),  "6 frequency points, not one"),
     ("ac start late",     dict(tia_ac_raw="ac_start_late.raw"),       "starts at 1.002e+07 Hz, not 1e+07 Hz"),
     ("ac stop short",     dict(tia_ac_raw="ac_stop_short.raw"),       "stops at 5e+10 Hz, short of 1e+11 Hz"),
     ("noise stop short",  dict(tia_noise_raw="noise_short.raw"),      "stops at 1.479e+10 Hz, short of 1.5e+10 Hz"),
     ("noise negative",    dict(tia_noise_raw="noise_negative.raw"),   "not a density"),
     ("noise as ac",       dict(tia_ac_raw="noise_flat.raw"),          "not 'ac analysis'"),
     ("no 3 dB fall",      dict(tia_ac_raw="ac_drop_short.raw"),       "never falls 3 dB below"),
-    ("coarse phase",      dict(tia_ac_raw="ac_coarse_phase.raw"),     "too coarse to unwrap"),
+    ("coarse phase",      dict(tia_ac_raw="ac_coarse_phase.raw", tia_span_raw="span_coarse_phase.raw"),
+     "between 5e+09 Hz and 1.5e+10 Hz, too coarse to unwrap"),
     ("no npn13G2",        dict(cells_spice="one_pole.spice"),         "holds no npn13G2"),
     ("base vector gone",  dict(tia_op_raw="op_no_base.raw"),          "no vector v(xdut.xs.b)"),
     ("supply gone",       dict(tia_op_raw="op_no_supply.raw"),        "no vector i(vcc)"),

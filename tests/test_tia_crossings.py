@@ -172,7 +172,7 @@ def test_missing_code_fails(tmp_path):
         tia_crossings.read_codes(codes_folders(tmp_path, codes=(0, 1, 3)), CASE)
 
 
-@pytest.mark.parametrize("name", ["tia_ac.raw", "tia_op.raw", "tia_noise.raw", "cells.spice", "run.sp"])
+@pytest.mark.parametrize("name", ["tia_ac.raw", "tia_span.raw", "tia_op.raw", "tia_noise.raw", "cells.spice", "run.sp"])
 def test_missing_file_fails(tmp_path, name):
     folders = codes_folders(tmp_path)
     (folders / "ss_bcs_low_cold_trim_1.0" / name).unlink()

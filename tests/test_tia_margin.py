@@ -247,9 +247,17 @@ def code_folders(tmp_path, corners=("tt",), codes=tia_margin.TRIM_CODES, name="{
     return tmp_path
 
 
+# The post logs were printed when the delay span stopped at 14.79 GHz. Each
+# run's tia_span.raw comes from ngspice run again on its deck with the span's
+# one-point analysis added, which wrote the other raw files again to the digit.
+# The span's end at 15 GHz moves the delay figure to these values.
+SPAN_MOVED = {"run": {"gd_var_ps": 9.0305}, "run_code0": {"gd_var_ps": 6.63549}}
+
+
 def printed(source="run"):
     lines = (CASES / source / "post.log.txt").read_text().split("\n")
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
+    found = {name: float(value) for name, value in (line.split(" = ") for line in lines if line)}
+    return dict(found, **SPAN_MOVED[source])
 
 
 @pytest.mark.parametrize("source, code", [("run", None), ("run_code0", 0)])
@@ -311,7 +319,7 @@ def test_code_run_needs_one_folder_of_a_code(tmp_path, names, says):
 
 
 @pytest.mark.parametrize("source, code", [("run", None), ("run_code0", 0)])
-@pytest.mark.parametrize("name", ["tia_ac.raw", "tia_op.raw", "tia_noise.raw", "cells.spice", "run.sp"])
+@pytest.mark.parametrize("name", ["tia_ac.raw", "tia_span.raw", "tia_op.raw", "tia_noise.raw", "cells.spice", "run.sp"])
 def test_missing_file_fails(tmp_path, source, code, name):
     run = stored_run(source, tmp_path / tia_margin_run(code))
     (run / name).unlink()

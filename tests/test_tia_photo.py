@@ -108,6 +108,8 @@ def value_of(polarity, current):
 
 def run_folders(tmp_path, polarity="out_of_in", corner="tt", currents=CURRENTS):
     """The stored run under one folder per current, each deck set to its current, as signoff names them."""
+    # The stored run is written by hand with no phase. Its tia_span.raw holds the magnitude at 15 GHz
+    # interpolated in dB against log frequency between the 10 and 20 GHz points of its tia_ac.raw.
     for current in currents:
         value = value_of(polarity, current)
         folder = tmp_path / f"{corner}_iph_{value}"
@@ -138,7 +140,7 @@ def test_missing_current_fails(tmp_path):
         tia_photo.read_runs(folders, "out_of_in", "tt")
 
 
-@pytest.mark.parametrize("name", ["tia_ac.raw", "tia_op.raw", "tia_noise.raw", "cells.spice", "run.sp"])
+@pytest.mark.parametrize("name", ["tia_ac.raw", "tia_span.raw", "tia_op.raw", "tia_noise.raw", "cells.spice", "run.sp"])
 def test_missing_file_fails(tmp_path, name):
     folders = run_folders(tmp_path)
     (folders / "tt_iph_-50u" / name).unlink()

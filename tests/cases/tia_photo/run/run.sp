@@ -17,6 +17,8 @@ write tia_ac.raw v(out)
 noise v(out) iin dec 100 10meg 15.2g
 setplot noise1
 write tia_noise.raw inoise_spectrum
+ac lin 1 15g 15g
+write tia_span.raw v(out)
 .endc
 .param vdd=2.5
 .param iph=-100u
