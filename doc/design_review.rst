@@ -867,8 +867,8 @@ The table below gives one row for each finding.
      - Listed in section 13 of ``doc/tia.rst``.
    * - 73
      - gd_codes 10.3 ps at tt, 2.625 V, 85 C, code 0, from Q5's
-       self-heating at 1.52 V Vce. No sign-off corner held that point.
+       self-heating. No sign-off corner held that point.
      - medium
-     - RC5 of 11 um holds Q5's Vce near half the supply.
+     - RC5 of 9.5 um splits Q5's imbalance between hot and cold ends.
      - The four tt corners of ``signoff/tia.toml``.
      - Fixed.

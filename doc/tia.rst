@@ -366,7 +366,7 @@ that draws each device (section 5).
      - rppd_array each, one cap_cmim
    * - Q5, RC5_1, RC5_2, CB5, R5S
      - npn13G2, rppd, cap_cmim, rppd
-     - Nx 2, 2 by 5.5 um each, two in series, 22 by 22 um, 2 by 17 um
+     - Nx 2, 2 by 4.75 um each, two in series, 22 by 22 um, 2 by 17 um
      - Output follower, its collector load and bypass, its sink
      - one unit in its own ring, rppd_array each, one cap_cmim
    * - RL0_1 to RL0_4, RL1_1, RL1_2, CL0, CL1
@@ -708,9 +708,11 @@ of Nx 2 at about 0.45 mA sets the balance of the two.
 unchecked. Below the corner of RC5 and CB5, Q5 carries Vout/R5S at a Vce of
 VCC - Vout (1 + RC5/R5S). Its power therefore moves with the output level
 in proportion to 2 Vce - VCC, and holds still when Vce is half the supply.
-RC5 is 11 um long, 0.65 of R5S, which holds Vce of Q5 near half the supply
-at the hot corners, where the shift acts most, and below it at the cold
-corners (doc/tia_dc.rst). CB5 holds C5 still above the thermal corner.
+RC5 is 9.5 um long, 0.56 of R5S. It sets Vce of Q5 above half the supply
+at the hot corners and below it at the cold corners, so that the error is
+split between the two ends (doc/tia_dc.rst). A longer RC5 balances the hot
+corners alone, and with the wire resistance of section 15 it raises gd at
+slow_cold (row 73). CB5 holds C5 still above the thermal corner.
 Without CB5 the load current moved C5, which reached GN through Q5's
 base-collector capacitance, and gd at slow_hot was 15 ps in scratch runs
 (row 61). The balance of RC5 and R5S holds at one output level only

@@ -72,10 +72,10 @@ C {devices/lab_pin.sym} 1720 370 0 1 {name=l163 sig_type=std_logic lab=C5}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l164 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1720 430 0 1 {name=l165 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=RC5_1 w=2e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=RC5_1 w=2e-6 l=4.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1900 370 0 0 {name=l167 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1900 430 0 0 {name=l168 sig_type=std_logic lab=C5_1}
-C {sg13g2_pr/rppd.sym} 1900 550 0 0 {name=RC5_2 w=2e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 550 0 0 {name=RC5_2 w=2e-6 l=4.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1900 520 0 0 {name=l275 sig_type=std_logic lab=C5_1}
 C {devices/lab_pin.sym} 1900 580 0 0 {name=l276 sig_type=std_logic lab=C5}
 C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CB5 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
