@@ -35,6 +35,9 @@ CORNERS   = ("tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COMMAND   = "python3 studies/tia_photo.py"
 WORKERS   = 6
 
+# Newton iteration limit of the operating point, ten times ngspice's default
+OPTIONS   = "itl1=1000"
+
 # Average DC photocurrent of each step, in uA, rising
 CURRENTS_UA = (0, 10, 20, 50, 100, 150, 200, 300, 400, 500)
 
@@ -129,7 +132,7 @@ def configuration(source):
     lines += [f"include = {toml_value(source['include'])}", ""]
     lines += toml_table("[library]", source["library"])
     lines += toml_table("[[bench]]", dict(benches[BENCH], deck=str(DECK)))
-    lines += toml_table("[spice]", {"init": ["set num_threads=1"]})
+    lines += toml_table("[spice]", {"options": OPTIONS, "init": ["set num_threads=1"]})
     return "\n".join(lines)
 
 
@@ -317,6 +320,10 @@ def document(tables, bounds, command):
               f"DC value of IIN, which the parameter {PARAMETER} sets beside the unchanged AC test current. The "
               f"operating point, and with it the figures of power and vce, is therefore that at the "
               f"photocurrent. benches/tia_ac.py reads the figures from each run folder.")
+    paragraph(f"The runs set the ngspice option {OPTIONS}, ten times the default limit of Newton iterations "
+              f"for the operating point. At slow_hot with 200 uA into IN the default limit stops the operating "
+              f"point with a time step too small, while a DC sweep of IIN from 0 reaches the same solution. The "
+              f"limit changes no solution that converges.")
     paragraph("The extracted netlist is the one on which the rows are signed off (doc/tia.rst, section 1). "
               "It holds the wiring capacitance and no wiring resistance.")
     paragraph("The specification's photodiode is drawn from IN to ground, so its DC current leaves IN. This "

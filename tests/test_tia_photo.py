@@ -65,7 +65,7 @@ def test_configuration_runs_the_ac_bench_on_the_photo_deck():
     assert written["include"] == SOURCE["include"]
     assert written["library"] == SOURCE["library"]
     assert written["bench"] == [dict(bench, deck="build/tia_photo/tia_photo_tb.spice")]
-    assert written["spice"] == {"init": ["set num_threads=1"]}
+    assert written["spice"] == {"options": "itl1=1000", "init": ["set num_threads=1"]}
 
 
 def test_configuration_fails_without_the_ac_bench():
