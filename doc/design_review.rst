@@ -842,7 +842,7 @@ The table below gives one row for each finding.
      - Fixed.
    * - 70
      - With the project's own wire resistance at every npn13G2 terminal the
-       core misses bw (9.87 GHz), gd (19.90 ps), bw_codes, noise_codes and
+       core misses bw (9.87 GHz), gd (19.92 ps), bw_codes, noise_codes and
        gd_codes. The router's single vias of 9 Ohm a cut give Q3 36 Ohm of
        emitter resistance to VSS.
      - high: the core would not meet the specification in silicon
@@ -852,8 +852,7 @@ The table below gives one row for each finding.
      - Open. Listed with its figures.
    * - 71
      - A supply step from 0 V to VCC in 1 ns stops with a time step too
-       small at Q4 at tt and fast_hot. A 10 ns ramp converges at every
-       corner.
+       small at Q4 at fast_hot. A 10 ns ramp converges at every corner.
      - medium: start-up on a fast ramp is not shown
      - None yet.
      - ``make range-study`` (``doc/tia_range.md``).

@@ -6,11 +6,16 @@ indgrid RGC TIA core
 
 1.1 The core ``rgc_tia`` is laid out by ``indgrid.blocks.rgc_tia`` and
 signed off on the netlist that Magic extracts from its layout, with wiring
-capacitance and no wiring resistance. The table below gives the rows of
-signoff/tia.limits.toml as measured by ``signoff run signoff/tia.toml`` at
-commit 6a89bec, at the five corners, at the four trim codes for the codes rows, and over 30 mismatch samples at tt.
-The margin is the distance of the worst value from its limit. For the
-mismatch rows the table gives the worst sample against the limit.
+capacitance and no wiring resistance. It is signed off at nine corners,
+the five of the specification and four that signoff/tia.toml adds, the
+typical process at each end of the supply and temperature ranges
+(tt_low_cold, tt_low_hot, tt_high_cold and tt_high_hot). The table below
+gives the rows of signoff/tia.limits.toml as measured by
+``signoff run signoff/tia.toml`` at commit a89822e, at the nine corners,
+at the four trim codes for the codes rows, and over 30 mismatch samples at
+tt. The margin is the distance of the worst value from its limit. For the
+mismatch rows the table gives the worst sample against the limit, and for
+the peaking rows the greatest value.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +28,15 @@ mismatch rows the table gives the worst sample against the limit.
      - Status
    * - zt
      - 50 dBOhm or more
-     - 52.73 dBOhm
+     - 52.74 dBOhm
      - fast_hot
-     - 2.73 dB
+     - 2.74 dB
      - met
    * - bw
      - 15 GHz or more
-     - 15.26 GHz
+     - 15.25 GHz
      - slow_cold
-     - 0.26 GHz
+     - 0.25 GHz
      - met
    * - noise
      - 25 pA/rtHz or less
@@ -41,15 +46,15 @@ mismatch rows the table gives the worst sample against the limit.
      - met
    * - peaking
      - 1.5 dB or less
-     - 0.039 dB
-     - slow_hot
-     - 1.46 dB
+     - 0.094 dB
+     - tt_low_hot
+     - 1.41 dB
      - met
    * - gd
      - 10 ps or less
-     - 8.84 ps
+     - 8.85 ps
      - slow_hot
-     - 1.16 ps
+     - 1.15 ps
      - met
    * - power
      - 10 mW or less
@@ -59,51 +64,51 @@ mismatch rows the table gives the worst sample against the limit.
      - met
    * - vce
      - 1.6 V or less
-     - 1.53 V
+     - 1.46 V
      - fast_hot
-     - 0.07 V
+     - 0.14 V
      - met
    * - area
      - 40000 um2 or less
-     - 27413 um2
+     - 27858 um2
      - bounding box
-     - 12587 um2
+     - 12142 um2
      - met
    * - zt_mc
      - 50 dBOhm or more
-     - 53.36 dBOhm
+     - 53.31 dBOhm
      - tt
-     - 3.36 dB
+     - 3.31 dB
      - met
    * - bw_mc
      - 15 GHz or more
-     - 19.63 GHz
+     - 19.84 GHz
      - tt
-     - 4.63 GHz
+     - 4.84 GHz
      - met
    * - noise_mc
      - 25 pA/rtHz or less
-     - 16.19 pA/rtHz
+     - 16.12 pA/rtHz
      - tt
-     - 8.81 pA/rtHz
+     - 8.88 pA/rtHz
      - met
    * - peaking_mc
      - 1.5 dB or less
-     - 0.198 dB
+     - 0.103 dB
      - tt
-     - 1.30 dB
+     - 1.40 dB
      - met
    * - gd_mc
      - 10 ps or less
-     - 7.30 ps
+     - 7.47 ps
      - tt
-     - 2.70 ps
+     - 2.53 ps
      - met
    * - power_mc
      - 10 mW or less
-     - 7.66 mW
+     - 7.67 mW
      - tt
-     - 2.34 mW
+     - 2.33 mW
      - met
    * - zt_codes
      - 50 dBOhm or more
@@ -113,9 +118,9 @@ mismatch rows the table gives the worst sample against the limit.
      - met
    * - bw_codes
      - 15 GHz or more
-     - 15.21 GHz
+     - 15.20 GHz
      - slow_cold, code 2
-     - 0.21 GHz
+     - 0.20 GHz
      - met
    * - noise_codes
      - 25 pA/rtHz or less
@@ -126,32 +131,32 @@ mismatch rows the table gives the worst sample against the limit.
    * - peaking_codes
      - 1.5 dB or less
      - 0.230 dB
-     - fast_hot, code 0
+     - tt_high_hot, code 0
      - 1.27 dB
      - met
    * - gd_codes
      - 10 ps or less
-     - 9.26 ps
-     - fast_hot, code 0
-     - 0.74 ps
+     - 8.85 ps
+     - slow_hot, code 3
+     - 1.15 ps
      - met
    * - trim_span
      - 1.8 dB or more
-     - 1.836 dB
-     - fast_hot
-     - 0.036 dB
+     - 1.810 dB
+     - tt_high_hot
+     - 0.010 dB
      - met
    * - trim_step_min
      - 0.3 dB or more
-     - 0.575 dB
-     - fast_hot
-     - 0.275 dB
+     - 0.567 dB
+     - tt_high_hot
+     - 0.267 dB
      - met
    * - trim_step_max
      - 0.8 dB or less
-     - 0.758 dB
-     - slow_cold
-     - 0.042 dB
+     - 0.762 dB
+     - tt_low_cold
+     - 0.038 dB
      - met
    * - rf_current (stretch)
      - -20 to 20 uA
@@ -163,9 +168,10 @@ mismatch rows the table gives the worst sample against the limit.
 1.2 The ac, op and step benches run at the default code 3, both trim
 pins at VCC. The extracted netlist holds no wire resistance in the nets
 that end on an npn13G2. With the project's own figure for it the core
-misses bw, gd and three codes rows by wide margins (section 15). The stretch rows gm_boost, gm_boost_bw and packaged_bw have no
-bench yet. DRC, LVS and extraction passed in the same run, and the four
-planted faults of section 10 were each caught. The run ended SIGNOFF PASS.
+misses bw, gd and three codes rows by wide margins (section 15). The
+stretch rows gm_boost, gm_boost_bw and packaged_bw have no bench yet. DRC,
+LVS and extraction passed in the same run, and the four planted faults of
+section 10 were each caught. The run ended SIGNOFF PASS.
 
 1.3 The table below gives the values at each corner from the same run,
 and, for bw and gd, the values of the schematic alone from
@@ -186,55 +192,95 @@ commit.
      - power, mW
      - Rf current, uA
    * - tt
-     - 53.43
+     - 53.44
      - 20.88
-     - 19.60
+     - 19.59
      - 15.77
-     - 0.006
-     - 6.16
-     - 4.55
+     - 0.003
+     - 5.77
+     - 3.46
      - 7.48
      - -7.5
    * - slow_hot
      - 53.96
-     - 15.40
+     - 15.39
      - 14.53
      - 19.23
-     - 0.039
-     - 8.84
-     - 4.86
+     - 0.037
+     - 8.85
+     - 4.83
      - 6.12
      - -3.0
    * - slow_cold
-     - 53.73
-     - 15.26
+     - 53.74
+     - 15.25
      - 16.21
      - 15.18
-     - 0.003
-     - 4.97
-     - 4.49
+     - 0.000
+     - 4.98
+     - 4.01
      - 5.69
      - 12.5
    * - fast_cold
      - 52.85
-     - 28.69
-     - 25.91
+     - 28.68
+     - 25.90
      - 12.80
-     - 0.011
-     - 6.29
-     - 5.37
+     - 0.007
+     - 3.85
+     - 4.20
      - 9.11
      - -11.8
    * - fast_hot
-     - 52.73
-     - 24.43
-     - 21.68
+     - 52.74
+     - 24.42
+     - 21.67
      - 16.42
-     - 0.009
-     - 7.25
-     - 5.99
+     - 0.006
+     - 5.69
+     - 4.31
      - 9.65
      - -17.0
+   * - tt_low_cold
+     - 53.06
+     - 18.11
+     - 19.28
+     - 14.26
+     - 0.001
+     - 4.56
+     - 3.94
+     - 6.28
+     - 9.6
+   * - tt_low_hot
+     - 53.25
+     - 17.97
+     - 17.11
+     - 18.05
+     - 0.094
+     - 8.40
+     - 2.80
+     - 6.76
+     - -7.3
+   * - tt_high_cold
+     - 53.66
+     - 24.37
+     - 21.89
+     - 13.39
+     - 0.005
+     - 3.11
+     - 3.99
+     - 8.20
+     - -6.5
+   * - tt_high_hot
+     - 53.55
+     - 20.93
+     - 18.32
+     - 17.16
+     - 0.004
+     - 6.99
+     - 3.65
+     - 8.68
+     - -11.5
 
 1.4 The schematic alone misses the bw row at slow_hot (14.53 GHz). Cf
 was chosen for the whole range from no wiring at all to the layout
@@ -603,7 +649,7 @@ op bench on the schematic.
 
 6.2 Q3's current follows the supply and the rppd corner through the drop
 across RC3, less the current of Q4, whose collector is at GN. The greatest
-Vce on the extracted layout is 1.53 V, on Q5 at fast_hot (section 1).
+Vce on the extracted layout is 1.46 V, on Q5 at fast_hot (section 1).
 
 6.3 The op bench prints the Rf current from the voltage across Rf, GN to
 X, and the resistance of a replica of Rf in the testbench, an rppd of Rf's
@@ -734,7 +780,8 @@ them and prints the figures. The ac, op and step benches hold both trim
 pins at VCC. The codes bench is the ac deck with the code as the parameter
 trim, and the trim bench steps through the four codes with alterparam in
 one run. The ac, op, codes and trim benches run in ``signoff run`` on the
-extracted netlist, the step bench in ``signoff sim``.
+extracted netlist at the nine corners of section 1, the step bench in
+``signoff sim``.
 
 10.2 Each kind of figure is compared once with a second calculation in
 pytest, on ngspice runs of the same control script. The table below lists
@@ -798,7 +845,7 @@ rf_halved is from that run's fault log.
      - the own guard check, which finds the ring with no contacts
    * - trim_leg_open
      - the switch MS1 left out of the schematic and the layout
-     - spec:trim_span, 0.65 dB at fast_hot
+     - spec:trim_span, 0.64 dB at tt_high_hot
 
 11. Known limits
 ================
@@ -871,11 +918,11 @@ made at.
 
 12.2 With the estimate and the real legs the core meets every row of the
 specification at every corner and code but gd_codes, which it misses by
-0.33 ps at slow_hot (10.33 ps at code 3, 10.02 to 10.33 ps at codes 1 to
-3). The extracted layout, whose wiring differs from the estimate, meets gd
-with 0.74 ps to spare (section 1). Against the aim of issue 15 the core
-meets zt at the lowest code (50.80 dBOhm), noise (20.60 pA/rtHz) and
-peaking (0.374 dB) and misses bw (15.73 GHz at slow_cold), gd and power
+0.03 ps at slow_hot (10.03 ps at code 1, 9.68 to 10.03 ps over the four
+codes). The extracted layout, whose wiring differs from the estimate, meets
+gd_codes with 1.15 ps to spare (section 1). Against the aim of issue 15 the
+core meets zt at the lowest code (50.80 dBOhm), noise (20.60 pA/rtHz) and
+peaking (0.372 dB) and misses bw (15.73 GHz at slow_cold), gd and power
 (9.65 mW at fast_hot). Before the legs, with Cf of 3.6 um, the same study
 gave 16.11 GHz and 7.72 ps.
 
@@ -971,7 +1018,7 @@ with ``benches/tia_ac.py``. The runs were not kept.
        ``doc/tia_margin.md``, real legs)
      - 15.73
      - 0.37
-     - 10.33
+     - 10.03
      - 9.65
 
 12.4 The aim of issue 15 with the layout estimate is bw 16.5 GHz or more,
@@ -985,7 +1032,7 @@ by the figures of section 12.2. Every limit is met on the extracted
 layout, and with the estimate every limit but gd_codes.
 
 12.5 The retuned rows trade robustness for the aim. Without any wiring
-capacitance the core of section 1 gives 13.68 GHz at slow_hot (section
+capacitance the core of section 1 gives 14.53 GHz at slow_hot (section
 1.3) and, in a scratch run, the version with MPX of 12 fingers 12.94 GHz,
 against 14.73 GHz for the core signed off at 6054116. With 60 % of the
 estimate, in scratch runs, all three give 16.07 to 16.43 GHz. The version with MPX of 12 fingers was not kept for
@@ -1017,8 +1064,8 @@ list up to which every row holds, and the row that fails first above it.
    * - tt
      - 200
      - bw at 300 uA
-     - 300
-     - vce at 400 uA
+     - 400
+     - bw and vce at 500 uA
    * - slow_hot
      - 20
      - bw at 50 uA
@@ -1032,25 +1079,26 @@ list up to which every row holds, and the row that fails first above it.
    * - fast_cold
      - 400
      - zt, bw and gd at 500 uA
-     - 200
-     - gd at 300 uA
+     - 300
+     - gd at 400 uA
    * - fast_hot
      - 500 or more
      - none
-     - 100
-     - vce at 150 uA
+     - 200
+     - power and vce at 300 uA
 
 13.3 With the specification's polarity the core holds no average
-photocurrent at slow_cold, where bw, 15.26 GHz with none, falls below
+photocurrent at slow_cold, where bw, 15.25 GHz with none, falls below
 15 GHz at 10 uA. The current out of IN comes from GN through Rf and starves
 Q3. At the other corners it holds 20 uA or more. With the opposite polarity
-the limit is 100 uA at fast_hot, where Q5's Vce passes 1.6 V.
+the limit is 200 uA at slow_hot, where bw falls, and at fast_hot, where the
+power and Q5's Vce pass their limits.
 
 13.4 The study ``doc/tia_range.md`` (``make range-study``) runs the rest
 of the operating range on the extracted layout at the five corners and
 code 3. With the photodiode at 100 fF in place of 150 fF the core misses
-bw at slow_cold (14.86 GHz), and at 200 fF it misses bw (14.85 GHz) and gd
-(10.12 ps) at slow_hot. Every other corner holds every row at both values.
+bw at slow_cold (14.85 GHz), and at 200 fF it misses bw (14.84 GHz) and gd
+(10.13 ps) at slow_hot. Every other corner holds every row at both values.
 
 13.5 The table below gives the gain from VCC to OUT from the same study,
 in dB of V/V. The specification sets no limit on it.
@@ -1068,7 +1116,7 @@ in dB of V/V. The specification sets no limit on it.
      - -13.1
    * - slow_hot
      - -31.1
-     - -28.1
+     - -28.2
      - -12.8
    * - slow_cold
      - -37.5
@@ -1084,13 +1132,12 @@ in dB of V/V. The specification sets no limit on it.
      - -14.1
 
 13.6 A supply step from 0 V to VCC in 1 ns does not converge with the
-kit's settings at tt and fast_hot. ngspice stops with a time step too small
-at Q4 as the ramp ends, at 0.98 and 1.90 ns. The other three corners
-converge and settle. With a 10 ns ramp every corner converges, and every
-run that converged ends within 0.3 mV and 0.1 % of the op bench's
+kit's settings at fast_hot. ngspice stops with a time step too small at Q4
+at 1.92 ns, as the ramp ends. The other four corners converge and settle. With a 10 ns ramp every corner converges, and every
+run that converged ends within 0.4 mV and 0.1 % of the op bench's
 operating point, settled within 2 mV on OUT and 1 % of supply current
-after 92 to 165 ns. Whether the core starts at tt and fast_hot on a 1 ns
-ramp is therefore not shown.
+after 92 to 165 ns. Whether the core starts at fast_hot on a 1 ns ramp is
+therefore not shown.
 
 14. Trim
 ========
@@ -1116,7 +1163,7 @@ in. The table below gives the codes.
    * - 1
      - 0 V, VCC
      - the larger, leg 1
-     - 52.07
+     - 52.08
    * - 2
      - VCC, 0 V
      - the smaller, leg 0
@@ -1124,7 +1171,7 @@ in. The table below gives the codes.
    * - 3
      - VCC, VCC
      - none
-     - 53.43
+     - 53.44
 
 14.2 The gate of each switch is fed from its trim pin through an rppd of
 about 50 kOhm, and the shared n-well from VCC through another, as RF
@@ -1137,7 +1184,7 @@ on-resistance of some 0.5 to 1.1 kOhm is a small part of the legs. Their
 resistance rises with temperature and does not follow the rppd, so the
 span is least at the hot corners. The leg weights, 4 and 2 segments of
 5.2 um, set the steps in code order, and the three steps, which parallel
-legs cannot make equal, run from 0.58 to 0.76 dB. The trim rows of section
+legs cannot make equal, run from 0.57 to 0.76 dB. The trim rows of section
 1 give the span and the steps at every corner.
 
 14.4 The table below gives each recorded trim attempt with its worst
@@ -1214,7 +1261,7 @@ at the working tree. None of the scratch runs was kept.
      - 1.84 to 2.13
      - 0.76
    * - Extracted layout, switches beside MPX, bias resistors in the first
-       row, Cf 3.05 um (section 1)
+       row, Cf 3.05 um, RC5 8 um, delay span to 14.79 GHz
      - 15.21
      - 9.26
      - 0.23
@@ -1256,11 +1303,11 @@ worst figure of each row on both netlists from that run.
      - With wire resistance
    * - zt
      - 50 dBOhm or more
-     - 52.73 (fast_hot)
-     - 52.63 (fast_hot)
+     - 52.74 (fast_hot)
+     - 52.64 (fast_hot)
    * - bw
      - 15 GHz or more
-     - 15.26 (slow_cold)
+     - 15.25 (slow_cold)
      - 9.87 (slow_hot), missed
    * - noise
      - 25 pA/rtHz or less
@@ -1268,40 +1315,40 @@ worst figure of each row on both netlists from that run.
      - 24.94 (slow_hot)
    * - peaking
      - 1.5 dB or less
-     - 0.039 (slow_hot)
-     - 0.622 (fast_hot)
+     - 0.037 (slow_hot)
+     - 0.621 (fast_hot)
    * - gd
      - 10 ps or less
-     - 8.84 (slow_hot)
-     - 19.90 (slow_cold), missed
+     - 8.85 (slow_hot)
+     - 19.92 (slow_cold), missed
    * - power
      - 10 mW or less
      - 9.65 (fast_hot)
      - 9.50 (fast_hot)
    * - vce
      - 1.6 V or less
-     - 1.532 (fast_hot)
-     - 1.498 (fast_hot)
+     - 1.456 (fast_hot)
+     - 1.420 (fast_hot)
    * - zt_codes
      - 50 dBOhm or more
      - 50.80 (fast_cold, code 0)
      - 50.71 (fast_cold, code 0)
    * - bw_codes
      - 15 GHz or more
-     - 15.21 (slow_cold, code 2)
-     - 9.83 (slow_hot, code 2), missed
+     - 15.20 (slow_cold, code 2)
+     - 9.82 (slow_hot, code 2), missed
    * - noise_codes
      - 25 pA/rtHz or less
      - 20.31 (slow_hot, code 0)
      - 26.51 (slow_hot, code 0), missed
    * - peaking_codes
      - 1.5 dB or less
-     - 0.230 (fast_hot, code 0)
-     - 0.622 (fast_hot, code 3)
+     - 0.228 (fast_hot, code 0)
+     - 0.621 (fast_hot, code 3)
    * - gd_codes
      - 10 ps or less
-     - 9.26 (fast_hot, code 0)
-     - 22.94 (slow_cold, code 0), missed
+     - 8.85 (slow_hot, code 3)
+     - 24.70 (slow_cold, code 0), missed
    * - trim_span
      - 1.8 dB or more
      - 1.836 (fast_hot)
@@ -1359,20 +1406,60 @@ supply end and its temperature end.
    * - Crossing
      - Rows missed
    * - ss_bcs_high_hot
-     - gd 11.80 to 15.02 ps at codes 3 to 0, trim_span 1.720 dB
+     - gd 10.67 to 13.42 ps at codes 3 to 0, trim_span 1.720 dB
    * - ss_bcs_low_hot
-     - gd 11.67 to 13.05 ps at codes 3 to 0
+     - gd 11.55 to 12.30 ps at every code
    * - ss_wcs_high_hot
      - trim_span 1.782 dB
    * - ss_bcs_low_cold
      - zt 49.84 dBOhm at code 0
    * - ff_wcs_low_cold
-     - bw 14.97 GHz at code 0
+     - bw 14.96 GHz at code 0
 
 16.3 None is mended yet. Slow transistors with fast passives at the hot end
-miss gd by up to 5 ps, which needs more speed in the core than a change of
-Cf gives, and the span falls short where the switches are slow and the
+miss gd by up to 3.4 ps, which needs more speed in the core than a change
+of Cf gives, and the span falls short where the switches are slow and the
 rppd fast. The crossings stay listed with these figures in
 ``part:study:crossings`` of ``signoff/pending``. The other rows hold at
-every crossing, the nearest peaking at 1.413 dB, trim_step_max at 0.779 dB,
-vce at 1.541 V, power at 9.49 mW and noise at 20.46 pA/rtHz.
+every crossing, the nearest peaking at 1.412 dB, trim_step_max at 0.779 dB,
+vce at 1.468 V, power at 9.49 mW and noise at 20.46 pA/rtHz.
+
+16.4 The typical process at the four ends of the supply and temperature
+ranges is a sign-off corner (section 1.1), and holds every row. The table
+below gives, from the sign-off run of section 1, the least zt_codes and
+bw_codes and the greatest noise_codes over the four codes, gd_codes at
+each code, and the trim span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zt_codes, dBOhm
+     - bw_codes, GHz
+     - noise_codes, pA/rtHz
+     - gd_codes at codes 0, 1, 2, 3, ps
+     - trim_span, dB
+   * - tt_low_cold
+     - 50.91
+     - 18.01
+     - 15.63
+     - 4.22, 4.73, 4.20, 4.56
+     - 2.141
+   * - tt_low_hot
+     - 51.34
+     - 17.97
+     - 19.27
+     - 8.16, 8.23, 8.20, 8.40
+     - 1.908
+   * - tt_high_cold
+     - 51.62
+     - 24.37
+     - 14.59
+     - 5.05, 5.78, 4.45, 3.11
+     - 2.038
+   * - tt_high_hot
+     - 51.74
+     - 20.93
+     - 18.27
+     - 8.65, 7.29, 7.14, 6.99
+     - 1.810
