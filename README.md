@@ -1,6 +1,6 @@
 # indgrid
 
-indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the primitives guard_ring, hbt_pair, rppd_array, mim_bank and fuse_link, the own wire resistance extraction, their test cells and their sign-off. It also holds the RGC TIA core rgc_tia, its schematic with its benches and its layout drawn from the primitives by a grid router, with an output follower and a two-leg Rf trim on pins TRIM0 and TRIM1, signed off on the extracted layout at every corner and trim code (doc/tia.rst), and the schematic of the fuse-trim read path fuse_read with its read bench, held to its specification on the schematic until its layout exists (doc/fuse.rst).
+indgrid is a Python library on klayout.db that draws matched analog structures on IHP SG13G2 from the kit's SG13_dev PCells, and the blocks built from them. This release holds the kit access, the primitives guard_ring, hbt_pair, rppd_array, mim_bank and fuse_link, the own wire resistance extraction, their test cells and their sign-off. It also holds the RGC TIA core rgc_tia, its schematic with its benches and its layout drawn from the primitives by a grid router, with an output follower and a two-leg Rf trim on pins TRIM0 and TRIM1. rgc_tia is signed off on the extracted layout, whose netlist holds no wire resistance in the nets of its npn13G2 devices, at every corner and trim code (doc/tia.rst). With the project's own estimate of that resistance the core misses bw and gd (doc/tia.rst, section 15). The release also holds the schematic of the fuse-trim read path fuse_read with its read bench, held to its specification on the schematic until its layout exists (doc/fuse.rst).
 
 ## 1. Tools
 
