@@ -16,4 +16,6 @@ A whole `CI=true bash .ci/run` of commit 8383e99, from a fresh clone on the same
 
 A whole `CI=true bash .ci/run` of commit d5a3f4b, from a fresh clone on two cores (taskset -c 0,1) with HOME unset, took 2030 s and exited 0. In that run the prims sign-off spent 89 s on its rows and 100 s on its nine faults, and the TIA sign-off 207 s on its rows, which now hold the codes bench at four codes and the trim bench at five corners besides the ac and op benches, and 92 s on its four faults. The steps of the table above were not timed again at that commit.
 
+A whole `CI=true bash .ci/run` of commit 6181e51, from a fresh clone on two cores (taskset -c 0,1) with HOME unset, took 1257 s and exited 0. In that run the TIA sign-off, now at nine corners, spent 124 s on its rows and 62 s on its four faults, the prims sign-off 32 s on its rows and 34 s on its faults, and the fuse sign-off 900 s on its rows.
+
 The limit is 60 minutes. `make sweep`, `make dc-table`, `make feed-study`, `make margin-study`, `make photo-study`, `make wire-res`, `make crossings`, `make range-study` and `make fuse-plots` are not part of CI.
